@@ -12,9 +12,13 @@ BENCHES  := function regulation dropout loop nulling loadstep psrr startup quies
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists layout plots sim crossings check test clean
+MODEL    := build/model/yelcap.osdi
+FIT      := build/model/fit
+CORNERS  := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
-all: netlists layout
+.PHONY: all netlists layout model plots sim crossings curves poles rejection stability check test clean
+
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -35,6 +39,13 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@: not written"; exit 1; }
+
+# Verilog-A model
+model: $(MODEL)
+
+$(MODEL): model/yelcap.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Layout plots for the README, outside CI: Magic draws PNM in colour only
 # with a display, so the scripts run again under a virtual X server
@@ -73,13 +84,50 @@ crossings: netlists layout
 	  -j $(JOBS) --out build/crossings/startup > build/crossings/startup.log 2>&1; \
 	  status=$$?; cat build/crossings/startup.log; exit $$status
 
+# Datasheet curves, outside CI. doc/curves.gp makes doc/yelcap_load_regulation.png,
+# _line_regulation, _psrr, _startup and _loadstep from the curve files that the
+# benches leave in a run folder: a sign-off's, or that of
+#   signoff sim signoff/yelcap.toml regulation psrr startup loadstep \
+#     --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/curves
+# with RUN=build/curves. gnuplot comes from Debian's gnuplot-nox when it is missing.
+RUN ?= build/signoff/yelcap
+
+curves:
+	@command -v gnuplot >/dev/null || { \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	gnuplot -e "run = '$(RUN)'" doc/curves.gp
+
+# Model sweeps, outside CI. They take the cards that the model bench fits
+# at each corner from the extracted cells.
+$(FIT)/fitted: $(MODEL) $(NETLISTS) $(LAYOUTS) benches/model.tcl benches/decks.tcl model/yelcap_cells.spice
+	signoff sim signoff/yelcap.toml model --corner $(CORNERS) -j 5 --out $(FIT)
+	@touch $@
+
+rejection: $(FIT)/fitted
+	tclsh model/sweeps.tcl rejection $(FIT)/spec/model build/model/rejection
+
+stability: $(FIT)/fitted
+	tclsh model/sweeps.tcl stability $(FIT)/spec/model build/model/stability
+
+# Pole calculator on the regulator at the typical corner, at the three
+# loads of the phase margin row, against the transistors' loop gain
+poles: $(MODEL) netlists layout
+	signoff sim signoff/yelcap.toml model --corner tt --out build/poles
+	@for load in 100u 1m 10m; do \
+	  echo; echo "Load $$load"; \
+	  tclsh calc/poles.tcl build/poles/spec/model/tt/poles_$$load.op \
+	    build/poles/spec/model/tt/transistors_loop_$$load/loop_gain.dat || exit 1; \
+	done
+
 # Known-answer tests of the bench measurements and the strap calculation
 check:
 	tclsh tests/measures.tcl
 	tclsh tests/straps.test
+	tclsh tests/poles.test
 
 # Sign-off of every configuration, then the open items
-test: check netlists layout
+test: check netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

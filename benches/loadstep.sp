@@ -18,6 +18,8 @@ Xdec  vout 0 core_decap
 Iload vout 0 pwl(0 100u 10u 100u 11u 10m 30u 10m)
 
 .control
+* The load current for the curve. A save without all would keep it alone.
+save all @iload[current]
 tran 1n 30u
 
 * Settled output before the step, then its lowest point
@@ -31,6 +33,17 @@ if abs(vpre - 1.2) < 0.036
 else
   echo "vpre = $&vpre is outside 3% of 1.2 V before the step"
 end
+
+* Curve on a 10 ns grid, 3001 points against 30000 simulated
+set tran_plot = $curplot
+setplot new
+compose time start=0 stop=30u lin=3001
+setscale time
+let vout  = interpolate({$tran_plot}.v(vout))
+let iload = interpolate({$tran_plot}.@iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_curve.dat vout iload
 .endc
 
 .end

@@ -80,6 +80,7 @@ let d = 2 * (iv_v * vx_i - vx_v * iv_i) + vx_v + iv_i
 let loop_gain = -1 / (1 - 1 / d)
 let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
+wrdata loop_gain.dat loop_gain
 
 let vx_v = {$vg_voltage_run}.v(vg_amp)
 let iv_v = {$vg_voltage_run}.i(vprobe_vg)

@@ -28,6 +28,11 @@ ac dec 20 100 10meg
 let rejection = -db(v(vout) / v(vin))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
+
+* Rejection curve
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.dat rejection
 .endc
 
 .end

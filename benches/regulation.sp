@@ -18,7 +18,12 @@ Xdec  vout 0 core_decap
 Iload vout 0 100u
 
 .control
+* Curve files with one scale column and a header
+set wr_singlescale
+set wr_vecnames
+
 dc iload 100u 10m 50u
+wrdata regulation_load.dat v(vout)
 
 * Worst error against 1.2 V
 let error = abs(v(vout) - 1.2) / 1.2 * 100
@@ -41,6 +46,17 @@ alter iload dc = 0
 op
 let error_noload_pct = (v(vout) - 1.2) / 1.2 * 100
 print error_noload_pct
+
+* Line regulation at 10 mA and 100 uA. It runs after the last figure,
+* since it leaves iload altered.
+alter iload dc = 10m
+dc vsupply 1.62 1.98 40m
+set sweep_10m = $curplot
+alter iload dc = 100u
+dc vsupply 1.62 1.98 40m
+let vout_10m  = {$sweep_10m}.v(vout)
+let vout_100u = v(vout)
+wrdata regulation_line.dat vout_10m vout_100u
 .endc
 
 .end

@@ -33,6 +33,17 @@ if abs(vfinal - 1.2) < 0.036
 else
   echo "the output settles at $&vfinal V, outside 3% of 1.2 V"
 end
+
+* Curve on a 20 ns grid, 2001 points against 20000 simulated
+set tran_plot = $curplot
+setplot new
+compose time start=0 stop=40u lin=2001
+setscale time
+let vin  = interpolate({$tran_plot}.v(vin))
+let vout = interpolate({$tran_plot}.v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curve.dat vin vout
 .endc
 
 .end

@@ -1,0 +1,533 @@
+# ---------------------------------------------------------------------------
+# model.tcl  Verilog-A model fitted and compared at one corner
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require fileutil
+package require math::optimize
+
+set root      [pwd]
+set bench_dir [file join $root benches]
+set osdi      [file join $root build model yelcap.osdi]
+set top       [file join $root spice yelcap.spice]
+set rail      [file join $bench_dir rail.inc]
+set pi        3.141592653589793
+source [file join $bench_dir decks.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir     $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set params  [file join $dir params.spice]
+set vdd     $env(SIGNOFF_VDD)
+set temp    $env(SIGNOFF_TEMP)
+if {![file exists $osdi]} {
+    fail "$osdi is missing; run make model"
+}
+
+proc positive {value name} {
+    if {![string is double -strict $value] || $value <= 0 || $value != $value} {
+        fail "fit of $name gave $value"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
+# Operating points of the whole regulator
+# ---------------------------------------------------------------------------
+
+set loads {100u 1m 10m}
+set load_value {100u 100e-6 1m 1e-3 10m 10e-3}
+
+set op [simulate operating transistors "
+.include $top
+.include $rail
+.option num_threads=1
+Vsupply vsrc 0 {vdd}
+Rsupply vsrc vin 0.5
+Xref    vref 0 ref_source
+Xdut    vin vout vref 0 yelcap
+Xdec    vout 0 core_decap
+Iload   vout 0 1m
+.control
+foreach load [join $loads]
+  alter iload dc = \$load
+  op
+  echo \"vin_\$load = \$&v(vin)\"
+  echo \"vout_\$load = \$&v(vout)\"
+  echo \"vg_\$load = \$&v(xdut.vg)\"
+  echo \"vfb_\$load = \$&v(xdut.vfb)\"
+end
+.endc"]
+
+foreach load $loads {
+    foreach node {vin vout vg vfb} {
+        set ${node}_op($load) [need $op ${node}_$load operating]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Error amplifier, small signal
+# ---------------------------------------------------------------------------
+
+# The EA with its bias generator, VG held where the loop holds it at 1 mA
+set ea_fixture "
+.include $top
+.option num_threads=1
+.param afb=0 avin=0 ag=0 aout=0
+Vin   vin 0 dc $vin_op(1m) ac {avin}
+Xbias vin 0 vbp vbn yelcap_bias
+Xea   vin 0 vbp vbn vref vfb vout vg yelcap_ea
+Vref  vref 0 0.6
+Vfb   vfb 0 dc $vfb_op(1m) ac {afb}
+Vout  vout 0 dc $vout_op(1m) ac {aout}
+Vg    vg 0 dc $vg_op(1m) ac {ag}"
+
+set ea [simulate ea_ac transistors "$ea_fixture
+.control
+op
+let iq = -i(vin) - i(vg)
+echo \"iq = \$&iq\"
+alterparam afb=1
+reset
+ac dec 10 100 1g
+wrdata ea_fb.dat i(vg)
+alterparam afb=0
+alterparam ag=1
+reset
+ac dec 10 100 1g
+wrdata ea_out.dat i(vg)
+alterparam ag=0
+alterparam avin=1
+reset
+ac dec 10 100 1g
+wrdata ea_vin.dat i(vg)
+.endc"]
+
+set iq [positive [need $ea iq ea_ac] iq]
+set fb  [read_ac [file join $dir ea_ac ea_fb.dat]]
+set out [read_ac [file join $dir ea_ac ea_out.dat]]
+set vin [read_ac [file join $dir ea_ac ea_vin.dat]]
+
+# gm1 at low frequency, and the folding pole as the single pole with the
+# same phase lag, taken where the lag is between 5 and 60 degrees
+set gm1 [positive [lindex [at_frequency $fb 1e3] 1] gm1]
+set estimates {}
+foreach row $fb {
+    lassign $row frequency re im
+    set lag [expr {-atan2($im, $re)}]
+    if {$lag > 5 * $pi / 180 && $lag < 60 * $pi / 180} {
+        lappend estimates [expr {$frequency / tan($lag)}]
+    }
+}
+if {[llength $estimates] == 0} {
+    fail "the EA transconductance shows no phase lag to fit the folding pole"
+}
+set ffold [positive [median $estimates] ffold]
+
+# Output resistance and capacitance at VG, and their share to VIN
+set r1 [positive [expr {-1.0 / [lindex [at_frequency $out 100] 1]}] r1]
+set c1_total {}
+set c1_vin {}
+foreach row $out vin_row $vin {
+    set frequency [lindex $row 0]
+    if {$frequency >= 1e5 && $frequency <= 1e7} {
+        lappend c1_total [expr {-[lindex $row 2] / (2 * $pi * $frequency)}]
+        lappend c1_vin [expr {[lindex $vin_row 2] / (2 * $pi * $frequency)}]
+    }
+}
+set c1_total [positive [median $c1_total] c1]
+set c1in [expr {max(0.0, min([median $c1_vin], $c1_total))}]
+set c1 [expr {$c1_total - $c1in}]
+set kin [expr {[lindex [at_frequency $vin 100] 1] * $r1}]
+set kin [expr {max(0.0, min($kin, 1.5))}]
+set vg0 [expr {$vg_op(1m) - $kin * $vin_op(1m)}]
+
+# ---------------------------------------------------------------------------
+# Error amplifier, large signal and boost
+# ---------------------------------------------------------------------------
+
+set up   [expr {$vfb_op(1m) + 0.2}]
+set down [expr {$vfb_op(1m) - 0.2}]
+set step_source "pwl(0 $vfb_op(1m) 100n $vfb_op(1m) 101n $up 1u $up 1.001u $down 2u $down)"
+set ea_step [simulate ea_step transistors "[string map [list "dc $vfb_op(1m) ac {afb}" $step_source] $ea_fixture]
+.control
+tran 1n 2u
+meas tran isrc avg i(vg) from=0.8u to=1u
+meas tran isnk_neg avg i(vg) from=1.8u to=2u
+let isnk = -isnk_neg
+print isnk
+.endc"]
+set isrc [positive [need $ea_step isrc ea_step] isrc]
+set isnk [positive [need $ea_step isnk ea_step] isnk]
+
+# Output swing: the VG where the full pull-down or pull-up current halves
+set ea_swing [simulate ea_swing transistors "$ea_fixture
+.control
+alter vfb dc = $down
+dc vg 0 $vin_op(1m) 0.005
+let sink = -i(vg)
+meas dc vfloor when sink=[expr {$isnk / 2}] cross=1
+alter vfb dc = $up
+dc vg 0 $vin_op(1m) 0.005
+let source = i(vg)
+meas dc vtop when source=[expr {$isrc / 2}] cross=last
+let vroof = $vin_op(1m) - vtop
+print vroof
+.endc"]
+set vfloor [positive [need $ea_swing vfloor ea_swing] vfloor]
+set vroof  [positive [need $ea_swing vroof ea_swing] vroof]
+
+# Boost: VG current after a 50 mV fall of VOUT with a 1 ns edge
+set fall 0.05
+set low [expr {$vout_op(1m) - $fall}]
+simulate ea_boost transistors "[string map [list "dc $vout_op(1m) ac {aout}" "pwl(0 $vout_op(1m) 100n $vout_op(1m) 101n $low)"] $ea_fixture]
+.control
+tran 0.2n 1.1u
+linearize
+wrdata ea_boost.dat i(vg) i(vout)
+.endc"
+set boost [read_real [file join $dir ea_boost ea_boost.dat]]
+
+set before [lindex [at_frequency $boost 99e-9] 1]
+set samples {}
+set charge 0.0
+set previous {}
+foreach row $boost {
+    lassign $row time ig iout
+    if {$time >= 100.5e-9} {
+        lappend samples [list [expr {$time - 100.5e-9}] [expr {$ig - $before}]]
+    }
+    if {$previous ne ""} {
+        lassign $previous t0 iout0
+        set charge [expr {$charge + ($iout + $iout0) / 2 * ($time - $t0)}]
+    }
+    set previous [list $time $iout]
+}
+set first_out [lindex $boost 0 2]
+set last_time [lindex $boost end 0]
+set charge [expr {$charge - $first_out * ($last_time - [lindex $boost 0 0])}]
+set cb [positive [expr {abs($charge) / $fall}] cb]
+
+# Fit gmb, the high-pass time constant and the boost path's lag to the
+# current, which also passes the folding pole. The response to the step is
+# a sum of three exponentials, one for each time constant.
+set tauf [expr {1.0 / (2 * $pi * $ffold)}]
+proc boost_response {t gmb tauh taul} {
+    global fall tauf
+    set poles [list [expr {1.0 / $tauh}] [expr {1.0 / $taul}] [expr {1.0 / $tauf}]]
+    set sum 0.0
+    foreach pk $poles {
+        set product 1.0
+        foreach pj $poles {
+            if {$pj != $pk} {
+                set product [expr {$product * ($pj - $pk)}]
+            }
+        }
+        set sum [expr {$sum + exp(-$pk * $t) / $product}]
+    }
+    expr {-$gmb * $fall / ($taul * $tauf) * $sum}
+}
+proc boost_error {gmb_us tauh_ns taul_ns} {
+    global samples tauf
+    set taul [expr {$taul_ns * 1e-9}]
+    set tauh [expr {$tauh_ns * 1e-9}]
+    if {$gmb_us <= 0 || $taul_ns <= 0.05 || $tauh_ns <= 0.05
+        || abs($taul - $tauf) < 1e-12 || abs($tauh - $tauf) < 1e-12 || abs($tauh - $taul) < 1e-12} {
+        return 1e30
+    }
+    set sum 0.0
+    foreach sample $samples {
+        lassign $sample t i
+        set sum [expr {$sum + pow($i - [boost_response $t [expr {$gmb_us * 1e-6}] $tauh $taul], 2)}]
+    }
+    return [expr {$sum * 1e12}]
+}
+set peak 0.0
+set charge_vg 0.0
+foreach sample $samples {
+    set peak [expr {max($peak, -[lindex $sample 1])}]
+}
+set fit [math::optimize::nelderMead boost_error [list [expr {2 * $peak / $fall * 1e6}] 40.0 10.0] \
+    -maxiter 600 -ftol 1e-10]
+lassign [dict get $fit x] gmb_us tauh_ns taul_ns
+set gmb  [positive [expr {$gmb_us * 1e-6}] gmb]
+set rb   [positive [expr {$tauh_ns * 1e-9 / $cb}] rb]
+set flag [positive [expr {1.0 / (2 * $pi * $taul_ns * 1e-9)}] flag]
+set boost_residual [expr {sqrt([dict get $fit y] * 1e-12 / [llength $samples]) / $peak}]
+
+# ---------------------------------------------------------------------------
+# Pass device, Miller capacitor and nulling resistor
+# ---------------------------------------------------------------------------
+
+# Cc and Rz with the channel off (VG at VIN): the admittance from VOUT into
+# VG is that of Cgd beside Cc in series with Rz.
+set pass_fixture "
+.option num_threads=1
+.param ag=0 aout=0
+Vin   vin 0 dc $vdd
+Vg    vg 0 dc $vdd ac {ag}
+Vout  vout 0 dc $vout_op(1m) ac {aout}
+Xpass vin vg vout 0 yelcap_pass"
+
+simulate compensation transistors "$pass_fixture
+.control
+alterparam aout=1
+reset
+ac dec 10 10k 100meg
+wrdata compensation.dat i(vg)
+.endc"
+set branch [read_ac [file join $dir compensation compensation.dat]]
+
+proc branch_admittance {frequency cgd cc rz} {
+    global pi
+    set w [expr {2 * $pi * $frequency}]
+    set denominator [expr {1 + pow($w * $cc * $rz, 2)}]
+    list [expr {pow($w * $cc, 2) * $rz / $denominator}] \
+        [expr {$w * $cgd + $w * $cc / $denominator}]
+}
+proc branch_error {cgd_pf cc_pf rz_k} {
+    global branch
+    if {$cgd_pf < 0 || $cc_pf <= 0 || $rz_k <= 0} {
+        return 1e30
+    }
+    set sum 0.0
+    foreach row $branch {
+        lassign $row frequency re im
+        lassign [branch_admittance $frequency [expr {$cgd_pf * 1e-12}] \
+            [expr {$cc_pf * 1e-12}] [expr {$rz_k * 1e3}]] model_re model_im
+        set sum [expr {$sum + pow(log(hypot($model_re, $model_im) / hypot($re, $im)), 2)
+            + pow(atan2($model_im, $model_re) - atan2($im, $re), 2)}]
+    }
+    return $sum
+}
+lassign [at_frequency $branch 1e4] frequency re im
+set cc_start [expr {$im / (2 * $pi * $frequency)}]
+lassign [at_frequency $branch 1e6] frequency re im
+set rz_start [expr {$re / pow(2 * $pi * $frequency * $cc_start, 2)}]
+set fit [math::optimize::nelderMead branch_error \
+    [list [expr {0.02 * $cc_start * 1e12}] [expr {0.98 * $cc_start * 1e12}] [expr {$rz_start / 1e3}]] \
+    -maxiter 800 -ftol 1e-12]
+lassign [dict get $fit x] cgd_off_pf cc_pf rz_k
+set cc [positive [expr {$cc_pf * 1e-12}] cc]
+set rz [positive [expr {$rz_k * 1e3}] rz]
+set compensation_residual [expr {sqrt([dict get $fit y] / [llength $branch])}]
+
+# DC sweep of the gate at the loop's drain voltage, then the gate voltages
+# of the two ends of the load step
+set vsd [expr {$vin_op(1m) - $vout_op(1m)}]
+set pass [simulate pass_dc transistors "[string map [list "dc $vdd ac {ag}" "dc 0"] $pass_fixture]
+.control
+dc vg 0 $vdd 0.002
+let id = -i(vin)
+wrdata pass_dc.dat id
+meas dc vg_100u when id=100u
+meas dc vg_1m when id=1m
+meas dc vg_10m when id=10m
+.endc"]
+foreach load $loads {
+    set vg_pass($load) [need $pass vg_$load pass_dc]
+}
+set sweep {}
+foreach row [read_real [file join $dir pass_dc pass_dc.dat]] {
+    lassign $row vg id
+    if {$id >= 3e-6 && $id <= 30e-3} {
+        lappend sweep [list [expr {$vdd - $vg}] $id]
+    }
+}
+if {[llength $sweep] < 20} {
+    fail "the pass sweep spans too few points between 3 uA and 30 mA"
+}
+
+# EKV interpolation fitted on the logarithm of the current
+set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+proc ekv {vsg ispec vt n} {
+    global ut
+    set x [expr {($vsg - $vt) / (2 * $n * $ut)}]
+    set q [expr {$x > 40 ? $x : log(1 + exp($x))}]
+    expr {$ispec * $q * $q}
+}
+proc ekv_error {log_ispec vt n} {
+    global sweep
+    if {$n < 1 || $n > 3} {
+        return 1e30
+    }
+    set ispec [expr {exp($log_ispec)}]
+    set sum 0.0
+    foreach point $sweep {
+        lassign $point vsg id
+        set sum [expr {$sum + pow(log([ekv $vsg $ispec $vt $n] / $id), 2)}]
+    }
+    return $sum
+}
+set fit [math::optimize::nelderMead ekv_error [list [expr {log(1e-3)}] 0.5 1.3] \
+    -scale {1.0 0.1 0.2} -maxiter 1500 -ftol 1e-12]
+lassign [dict get $fit x] log_ispec vt n
+set ispec_sat [expr {exp($log_ispec)}]
+set ekv_residual [expr {exp(sqrt([dict get $fit y] / [llength $sweep])) - 1}]
+
+# Small signal at the three loads: gm2, gds, and the gate capacitances,
+# from which the Cc branch found above is taken out
+foreach load $loads {
+    set ac [simulate pass_ac_$load transistors "[string map [list "dc $vdd ac {ag}" "dc $vg_pass($load) ac {ag}"] $pass_fixture]
+.control
+alterparam ag=1
+reset
+ac lin 1 100k 100k
+wrdata gate.dat i(vin) i(vout) i(vg)
+alterparam ag=0
+alterparam aout=1
+reset
+ac lin 1 100k 100k
+wrdata drain.dat i(vout)
+.endc"]
+    lassign [lindex [read_ac [file join $dir pass_ac_$load gate.dat]] 0] frequency in_re in_im out_re out_im gate_re gate_im
+    lassign [lindex [read_ac [file join $dir pass_ac_$load drain.dat]] 0] - drain_re
+    set w [expr {2 * $pi * $frequency}]
+    lassign [branch_admittance $frequency 0 $cc $rz] branch_re branch_im
+    set gm2($load) [positive $in_re gm2]
+    set gds($load) [positive [expr {-$drain_re - $branch_re}] gds]
+    set cgs($load) [expr {$in_im / $w}]
+    set cgd($load) [expr {($out_im - $branch_im) / $w}]
+    set cgnd($load) [expr {(-$gate_im - $branch_im) / $w - $cgs($load) - $cgd($load)}]
+}
+
+# Channel-length modulation from gds at 10 mA, where the rejection row is
+# set; the saturation current fit carried the factor (1 + lambda vsd)
+set ratio [expr {$gds(10m) / 10e-3}]
+set lambda [positive [expr {$ratio / (1 - $ratio * $vsd)}] lambda]
+set ispec [expr {$ispec_sat / (1 + $lambda * $vsd)}]
+
+# Capacitances as overlap plus a channel share that follows the sigmoid of
+# the overdrive, solved from the two ends
+proc two_point {c_low c_high share_low share_high} {
+    if {abs($share_high - $share_low) < 1e-3} {
+        return [list [expr {($c_low + $c_high) / 2}] 0.0]
+    }
+    set channel [expr {($c_high - $c_low) / ($share_high - $share_low)}]
+    set overlap [expr {$c_low - $channel * $share_low}]
+    if {$channel < 0 || $overlap < 0} {
+        return [list [expr {max(0.0, ($c_low + $c_high) / 2)}] 0.0]
+    }
+    list $overlap $channel
+}
+foreach load {100u 10m} {
+    set x [expr {($vdd - $vg_pass($load) - $vt) / (2 * $n * $ut)}]
+    set share($load) [expr {1.0 / (1 + exp(-$x))}]
+}
+lassign [two_point $cgs(100u) $cgs(10m) $share(100u) $share(10m)] cgs0 cgsch
+lassign [two_point $cgd(100u) $cgd(10m) $share(100u) $share(10m)] cgd0 cgdch
+set cgnd_fit [expr {max(0.0, ($cgnd(100u) + $cgnd(10m)) / 2)}]
+
+# ---------------------------------------------------------------------------
+# Divider and rail
+# ---------------------------------------------------------------------------
+
+set div [simulate divider transistors "
+.option num_threads=1
+.include $rail
+Vout  vout 0 dc $vout_op(1m)
+Ifb   0 vfb dc 0 ac 1
+Xdiv  vout vfb 0 yelcap_div
+Vrail rail 0 dc $vout_op(1m) ac 1
+Xdec  rail 0 core_decap
+.control
+op
+let idiv = -i(vout)
+echo \"vfb = \$&v(vfb)\"
+echo \"idiv = \$&idiv\"
+ac lin 1 1meg 1meg
+let yfb = 1 / v(vfb)
+let cfb = imag(yfb) / (2 * pi * 1meg)
+let crail = -imag(i(vrail)) / (2 * pi * 1meg)
+echo \"cfb = \$&cfb\"
+echo \"crail = \$&crail\"
+.endc"]
+set vfb_div [need $div vfb divider]
+set idiv [positive [need $div idiv divider] idiv]
+set rtop [positive [expr {($vout_op(1m) - $vfb_div) / $idiv}] rtop]
+set rbot [positive [expr {$vfb_div / $idiv}] rbot]
+set cfb  [expr {max(0.0, [need $div cfb divider])}]
+set crail [positive [need $div crail divider] crail]
+
+# ---------------------------------------------------------------------------
+# Fitted cards
+# ---------------------------------------------------------------------------
+
+proc card {name module pairs} {
+    set text ".model $name $module"
+    foreach {key value} $pairs {
+        append text "\n+ [format {%-7s = %.6g} $key $value]"
+    }
+    return $text
+}
+set cards [join [list \
+    [card yelcap_ea_fit yelcap_ea_va [list gm1 $gm1 isrc $isrc isnk $isnk ffold $ffold \
+        cin 0 r1 $r1 kin $kin vg0 $vg0 c1 $c1 c1in $c1in vfloor $vfloor vroof $vroof \
+        gmb $gmb rb $rb cb $cb flag $flag iq $iq]] \
+    [card yelcap_pass_fit yelcap_pass_va [list ispec $ispec vt $vt n $n lambda $lambda \
+        cgs0 $cgs0 cgsch $cgsch cgd0 $cgd0 cgdch $cgdch cgnd $cgnd_fit cc $cc rz $rz]] \
+    [card yelcap_div_fit yelcap_div_va [list rtop $rtop rbot $rbot cfb $cfb]]] \n\n]
+fileutil::writeFile [file join $dir params.spice] \
+    "* Generated by benches/model.tcl at $env(SIGNOFF_CORNER) from the cells of this corner\n$cards\n"
+
+# Fit quality, printed without an equals sign so that none is taken for a
+# figure
+puts "fit: boost step residual [format %.1f [expr {100 * $boost_residual}]] % of its peak"
+puts "fit: Cc branch residual [format %.2g $compensation_residual] (log magnitude and phase, rms)"
+puts "fit: pass current residual [format %.1f [expr {100 * $ekv_residual}]] % rms, 3 uA to 30 mA"
+puts "fit: Cgd with the channel off [format %.3g $cgd_off_pf] pF"
+
+# Calculator inputs at each load: node 1 is VG, node 2 is VOUT
+foreach load $loads {
+    set c_gate [expr {$c1 + $c1in + $cgs($load) + $cgnd($load)}]
+    set r_out  [expr {1.0 / ($gds($load) + 1.0 / ($rtop + $rbot))}]
+    set text "# Generated by benches/model.tcl at $env(SIGNOFF_CORNER), $load load.\n# gm1 is referred to VOUT through the divider, Cc includes Cgd.\n"
+    foreach {key value} [list gm1 [expr {$gm1 * $rbot / ($rtop + $rbot)}] gm2 $gm2($load) \
+        R1 $r1 R2 $r_out C1 $c_gate C2 $crail Cc [expr {$cc + $cgd($load)}] Rz $rz] {
+        append text [format "%-3s %.6g\n" $key $value]
+    }
+    fileutil::writeFile [file join $dir poles_$load.op] $text
+}
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+
+foreach view {transistors model} {
+    set step [simulate ${view}_loadstep $view [bench_body loadstep]]
+    set undershoot($view) [need $step undershoot_mv ${view}_loadstep]
+
+    foreach load $loads {
+        set loop [simulate ${view}_loop_$load $view [bench_body loop [list iload $load]]]
+        set pm($view,$load)  [need $loop pm_deg ${view}_loop_$load]
+        set ugf($view,$load) [need $loop ugf_mhz ${view}_loop_$load]
+    }
+
+    set supply [simulate ${view}_psrr $view [bench_body psrr]]
+    foreach frequency {10k 100k} {
+        set psrr($view,$frequency) [need $supply psrr_${frequency}_db ${view}_psrr]
+    }
+}
+
+
+# Figures: the model's first, then the transistors' beside them
+set error [expr {abs($undershoot(model) - $undershoot(transistors)) / $undershoot(transistors) * 100}]
+puts [format "undershoot_error_pct = %.4g" $error]
+puts [format "undershoot_mv = %.4g" $undershoot(model)]
+puts [format "undershoot_transistors_mv = %.4g" $undershoot(transistors)]
+foreach load $loads {
+    puts [format "pm_%s_deg = %.4g" $load $pm(model,$load)]
+    puts [format "pm_%s_transistors_deg = %.4g" $load $pm(transistors,$load)]
+    puts [format "ugf_%s_mhz = %.4g" $load $ugf(model,$load)]
+    puts [format "ugf_%s_transistors_mhz = %.4g" $load $ugf(transistors,$load)]
+}
+foreach frequency {10k 100k} {
+    puts [format "psrr_%s_db = %.4g" $frequency $psrr(model,$frequency)]
+    puts [format "psrr_%s_transistors_db = %.4g" $frequency $psrr(transistors,$frequency)]
+}
+puts [format "psrr_10k_error_db = %.4g" [expr {abs($psrr(model,10k) - $psrr(transistors,10k))}]]

@@ -95,7 +95,7 @@ echo \"iq = \$&iq\"
 alterparam afb=1
 reset
 ac dec 10 100 1g
-wrdata ea_fb.dat i(vg)
+wrdata ea_fb.dat i(vg) i(vfb)
 alterparam afb=0
 alterparam ag=1
 reset
@@ -128,6 +128,10 @@ if {[llength $estimates] == 0} {
     fail "the EA transconductance shows no phase lag to fit the folding pole"
 }
 set ffold [positive [median $estimates] ffold]
+
+# Input capacitance at VFB, at 1 MHz
+lassign [at_frequency $fb 1e6] frequency - - - input_im
+set cin [positive [expr {-$input_im / (2 * $pi * $frequency)}] cin]
 
 # Output resistance and capacitance at VG, and their share to VIN
 set r1 [positive [expr {-1.0 / [lindex [at_frequency $out 100] 1]}] r1]
@@ -467,7 +471,7 @@ proc card {name module pairs} {
 }
 set cards [join [list \
     [card yelcap_ea_fit yelcap_ea_va [list gm1 $gm1 isrc $isrc isnk $isnk ffold $ffold \
-        cin 0 r1 $r1 kin $kin vg0 $vg0 c1 $c1 c1in $c1in vfloor $vfloor vroof $vroof \
+        cin $cin r1 $r1 kin $kin vg0 $vg0 c1 $c1 c1in $c1in vfloor $vfloor vroof $vroof \
         gmb $gmb rb $rb cb $cb flag $flag iq $iq]] \
     [card yelcap_pass_fit yelcap_pass_va [list ispec $ispec vt $vt n $n lambda $lambda \
         cgs0 $cgs0 cgsch $cgsch cgd0 $cgd0 cgdch $cgdch cgnd $cgnd_fit cc $cc rz $rz]] \

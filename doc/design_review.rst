@@ -177,9 +177,11 @@ are answered in the plan only and stand in the open items.
      - The model bench listed only the EA and the pass cell, so it had no
        bias generator or divider to build the transistor load step from.
      - serious
-     - In the plan: the model bench lists all four leaves and includes the
-       top level.
-     - not built yet: open items model and yelcap:spec:model_undershoot
+     - The model bench lists all four leaves (EA and pass extracted, bias
+       and divider schematic) and includes the top level, so its EA benches
+       run on the real generator and its transistor load step is the whole
+       regulator.
+     - row model_undershoot at all five corners
    * - R15
      - The only layout fault was a swapped gate, which the sign-off covers in
        general, and the strap resistance had no test and left out contacts,
@@ -196,28 +198,35 @@ are answered in the plan only and stand in the open items.
      - The model's rejection curves had no return node for R1 and C1 and no
        output conductance in the pass device.
      - serious
-     - In the plan: EA AC from VIN to VG fitted, R1 and C1 split between VIN
-       and VSS, the pass device's gds fitted, and a project row on the
-       model's rejection at 10 kHz.
-     - not built yet: open item model
+     - The EA's short-circuit current from VIN gives the share of VIN that
+       R1 returns and C1's part on VIN; gds is fitted at 10 mA from the pass
+       cell's AC; the model bench prints the rejection at 10 and 100 kHz
+       beside the transistors'.
+     - project row model_psrr_10k, within 3 dB of the transistors at all
+       five corners
    * - R17
      - The calculator's tests had no zero, and at 100 uA p2 and the zero lie
        close together, where a two-pole, one-zero fit is arbitrary.
      - serious
-     - In the plan: tests with a left- and a right-half-plane zero and a
-       near doublet; at 100 uA the expressions are said to be out of range.
-     - not built yet: open item calculator
+     - Tests with a left- and a right-half-plane zero (Rz above and below
+       1/gm2) and a near doublet; the calculator says where the expressions
+       are out of range, and judges no ratio there.
+     - tests/poles.test in `make test`; `make poles` in the datasheet
    * - R18
      - Cc and Rz read from the netlist are typical at every corner.
      - minor
-     - In the plan: Cc and Rz measured by simulation at each corner.
-     - not built yet: open item model
+     - Cc, Rz and the channel-off Cgd are fitted at each corner to the
+       admittance from VOUT into VG of the extracted pass cell, 10 kHz to
+       100 MHz.
+     - the model bench at all five corners
    * - R19
      - One AC point of the pass gate leaves the model's undershoot up to 20%
        wrong.
      - minor
-     - In the plan: pass AC at both ends of the step.
-     - not built yet: open item yelcap:spec:model_undershoot
+     - Pass AC at 100 uA, 1 mA and 10 mA; the gate capacitances are overlap
+       plus a channel part that follows the forward inversion charge,
+       solved from the two ends of the step.
+     - row model_undershoot
    * - R20
      - The EA block row ignored the boost's Miller capacitance, and the pass
        block row was a DC figure that a capacitance-only extraction cannot
@@ -234,10 +243,11 @@ are answered in the plan only and stand in the open items.
      - minor
      - The crossings run in CI on the short DC and AC benches only; the
        transient benches run at the crossings by `make crossings`, outside CI,
-       with their figures recorded in the crossings note. The model fault's
-       tail cut waits for the model.
+       with their figures recorded in the crossings note. The model fault
+       strands 12 of the 16 tail fingers on VIN, a 4 times cut.
      - yelcap_crossings.toml in CI and its time in the CI log; the crossings
-       note
+       note; the fault ea_tail_cut in yelcap.toml, caught by
+       model_own_undershoot
    * - R22
      - Mismatch drawn on merged fingers would be 2.6 to 4.5 times too wide.
      - minor

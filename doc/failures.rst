@@ -102,3 +102,28 @@ moved, since every row is simulated by the sign-off. The comments in
 yelcap_bias, yelcap_ea, the EA block bench and failure note 8 now carry the
 figures read with ngbehavior=hsa (schematic, operating point at 100 uA, and at
 10 mA for slow_cold).
+
+10. Model pass device reversed beyond VIN
+=========================================
+
+The first model load step stopped in its initial operating point with VOUT
+at 3.49 V and VFB at 1.75 V. The pass module multiplied the EKV current by
+(1 + lambda Vsd) with lambda fitted at 0.59 /V, so with VOUT above VIN the
+factor crossed zero and the reversed channel drove current into VOUT instead
+of out of it, a false solution that the operating point found first. The
+factor now takes the magnitude of Vsd, so a reversed channel conducts back
+to VIN. The model's load step then matched the transistors within 0.8% at tt
+(model bench, schematic bias and divider, extracted EA and pass).
+
+11. Boost fitted through the folding pole alone
+===============================================
+
+The first boost fit took the EA's VG current after a 50 mV fall of VOUT as
+a high-pass (Cb, Rb) followed by the folding pole at 34 MHz. The current
+rises for about 30 ns, far slower than that pole, so the fit settled on an
+84 ns high-pass and 21 uS, an Rb of 172 kOhm. The step's own decay is
+27 ns, the drawn 37 kOhm working into Cb and the gates of the boost units,
+or 56 kOhm with the fitted Cb alone. The slow rise is the boost path's own pole,
+through the folding node and the PMOS mirror. The model now carries a lag
+of its own in the boost path, fitted with gmb and the high-pass: 5.8 MHz,
+56 uS and 27 ns at tt, with the fit within 3.4% of the peak.

@@ -100,29 +100,51 @@ The plots are made by `make plots`, which runs each script under a virtual X
 server (Debian's xvfb) so that Magic's `plot pnm` has its colours, and turns
 the PNM into PNG with Debian's netpbm.
 
-## 3. Use
+## 3. Datasheet, model and calculator
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, electrical
+characteristics over the corners, typical curves, the model's agreement with
+the transistors, the calculator's tables, the views and application notes.
+
+The Verilog-A model is [model/yelcap.va](model/yelcap.va), compiled by
+OpenVAF (`make model`, build/model/yelcap.osdi), with
+[model/yelcap_cells.spice](model/yelcap_cells.spice) wrapping it under the
+cells' names. The model bench (benches/model.tcl) fits it at each corner
+from block benches of the extracted EA and pass cell and runs it beside the
+transistors. The pole calculator is [calc/poles.tcl](calc/poles.tcl).
+
+## 4. Use
 
 `make sim` netlists the schematics into build/ and runs every bench at the
-typical corner, printing the table. `make layout` runs the Magic scripts.
-`make test` runs `make check` (the known-answer tests of the bench
-measurements and of the strap resistance), builds the netlists and the
-layouts, then runs `signoff run` whole on each configuration in signoff/, and
-prints the open items. `make crossings` runs the transient benches at the
-crossings, and `make plots` redraws the layout plots; neither is part of CI.
+typical corner, printing the table. `make layout` runs the Magic scripts and
+`make model` compiles the model. `make test` runs `make check` (the
+known-answer tests of the bench measurements, the strap resistance and the
+pole calculator), builds the netlists, the layouts and the model, then runs
+`signoff run` whole on each configuration in signoff/, and prints the open
+items.
 
 ```
 make sim
 make test
 ```
 
-The project needs these tools on the machine: ngspice, xschem, Magic, netgen,
-KLayout, GNU make, tclsh with tcllib, the SKY130 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command that judges every row of the specification
-and the drawn cells. `signoff` ends with one verdict line, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+These targets are outside CI, and the datasheet records their runs:
+`make crossings` runs the transient benches at the crossings;
+`make rejection` and `make stability` fit the model at the five corners and
+sweep it (rejection from 1 Hz to 1 GHz at three loads, phase margin and UGF
+from 10 uA to 20 mA); `make poles` runs the calculator at tt;
+`make curves` and `make model-curves` draw the datasheet curves with
+gnuplot, installing Debian's gnuplot-nox when it is missing; `make plots`
+redraws the layout plots.
 
-## 4. Layout of the repository
+The project needs these tools on the machine: ngspice, xschem, Magic, netgen,
+KLayout, OpenVAF, GNU make, tclsh with tcllib, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
+specification and the drawn cells. `signoff` ends with one verdict line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+## 5. Layout of the repository
 
 The sources are laid out as follows.
 
@@ -131,10 +153,13 @@ The sources are laid out as follows.
 | xschem/ | leaf schematics and xschemrc |
 | spice/yelcap.spice | top level |
 | layout/ | Magic Tcl scripts of yelcap_ea and yelcap_pass, and the strap resistance procedures |
-| benches/ | one ngspice deck per bench, the EA and pass block benches, and the shared rail and reference models |
+| benches/ | one ngspice deck per bench, the EA and pass block benches, the shared rail and reference models, and the model bench with its deck runner |
 | signoff/ | yelcap.toml, the crossings and the drawn cells' configurations, the locked limits copy, pending |
+| model/ | Verilog-A model, its cell wrapper, and the rejection and stability sweeps |
+| calc/poles.tcl | pole calculator |
 | tests/measures.tcl | known-answer tests of the bench measurements |
 | tests/straps.test | known-answer tests of the strap resistance |
+| tests/poles.test | tests of the pole calculator on ideal Miller loops |
 | tests/cases/ | stand-in cells with hand-calculated answers, one case a file |
 | tests/faults/ | planted faults, each a patch that says it is a deliberate test bug |
-| doc/ | design review table, design failure notes, the crossings, layout plots |
+| doc/ | datasheet with its generated tables and gnuplot scripts, design review table, design failure notes, the crossings, curves and layout plots |

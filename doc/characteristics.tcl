@@ -133,7 +133,17 @@ foreach spec $specs {
             append where ", [llength $entries] samples"
         }
         if {$condition ne ""} {
-            set where "$condition; $where"
+            set words {}
+            foreach setting $condition {
+                if {[regexp {^iload=([0-9.]+)(u|m)$} $setting -> amount prefix]} {
+                    lappend words "$amount [string map {u uA m mA} $prefix] load"
+                } elseif {[regexp {^temp=(-?[0-9.]+)$} $setting -> degrees]} {
+                    lappend words "$degrees C"
+                } else {
+                    lappend words $setting
+                }
+            }
+            set where "[join $words {, }]; $where"
         }
         lappend table [list $about $where [number [lindex $all 0]] [number $typical] \
             [number [lindex $all end]] $unit [join $limit " and "]]

@@ -1,0 +1,354 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Yelcap capless LDO datasheet
+.. ---------------------------------------------------------------------------
+
+====================================================
+Yelcap: capless 1.2 V low-dropout regulator, SKY130
+====================================================
+
+1. Description
+==============
+
+Yelcap is a low-dropout regulator for an accelerator core rail on the SKY130
+process. It holds 1.2 V within 3% from a 1.62 to 1.98 V input for loads from
+100 uA to 10 mA, from -40 to 105 C, with only 100 pF of on-chip MIM
+decoupling at the output. The 0.6 V reference comes from outside the IP.
+
+The loop is a PMOS-input folded-cascode error amplifier (EA) driving a
+pfet_01v8 pass device. It is compensated by pole splitting: a 7.7 pF MIM
+Miller capacitor across the pass device, in series with a 4.2 kOhm
+res_high_po nulling resistor that sits above 1/gm of the pass device at
+100 uA and 105 C, so the zero stays in the left half plane. A transient boost
+in the EA senses VOUT through a high-pass and pulls the pass gate down on a
+fast droop. A beta-multiplier generator with its own start-up biases the EA,
+and a res_high_po 2:1 divider closes the loop.
+
+2. Features
+===========
+
+- 1.2 V from 1.62 to 1.98 V, 100 uA to 10 mA, -40 to 105 C
+- Output error within 1.2% over the five corners and 50 mismatch samples,
+  untrimmed
+- At most 108 mV of undershoot for a 0.1 to 10 mA step in 1 us, on 100 pF
+- Phase margin of at least 67 degrees at 100 uA, 1 mA and 10 mA
+- 42 dB of supply rejection at 10 kHz and 10 mA
+- 81 uA quiescent current at the typical corner
+- Dropout of 162 mV at 10 mA at the slow hot corner
+- Views: xschem schematics, SPICE netlists, Magic layout scripts with
+  extracted netlists, a Verilog-A model fitted at each corner, and a pole
+  calculator
+
+3. Pins
+=======
+
+The top level, spice/yelcap.spice, has four pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - Input, 1.62 to 1.98 V. The pass device's source and the EA's supply.
+   * - VOUT
+     - output
+     - Regulated 1.2 V rail. Needs the 100 pF MIM decoupling beside it.
+   * - VREF
+     - input
+     - 0.6 V reference, into the gate of an lvt PMOS (no DC current).
+   * - VSS
+     - ground
+     - Ground and substrate.
+
+4. Block diagram
+================
+
+The four leaf cells connect as follows.
+
+::
+
+          VIN ─────────┬──────────────┬───────────────────┐
+                       │              │                   │
+                 ┌─────┴─────┐  ┌─────┴──────┐     ┌──────┴──────┐
+                 │ yelcap_   │VBP│ yelcap_ea │ VG  │ yelcap_pass │
+                 │ bias      ├──►│ folded    ├────►│ pfet_01v8   │
+                 │ beta-mult.│VBN│ cascode,  │     │ array       ├──┬── VOUT ── core
+                 │ + start-up├──►│ boost     │◄─┬──┤ Cc + Rz     │  │   (100 pF MIM,
+                 └─────┬─────┘  └──┬──────┬──┘  │  └──────┬──────┘  │    100u..10mA)
+                       │      VREF─┘  VFB │     └─────────┼─────────┤
+                       │                  └──────── yelcap_div ◄────┘
+          VSS ─────────┴──────────────────────────────────┴──────────
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Cell
+     - Ports
+     - Contents
+   * - yelcap_bias
+     - VIN VSS VBP VBN
+     - Beta-multiplier current generator with a res_high_po source resistor
+       and a start-up injector. Schematic only.
+   * - yelcap_ea
+     - VIN VSS VBP VBN VREF VFB VOUT VG
+     - lvt PMOS pair of 100/1 a side, 27 uA tail, folded cascode with a
+       mirror load, and the boost (two folding-sink units whose gate is
+       high-passed from VOUT). Drawn, 85.39 x 144.66 um.
+   * - yelcap_pass
+     - VIN VG VOUT VSS
+     - pfet_01v8 pass device of 720 um at L = 0.18 um in 72 fingers, Cc as
+       five cap_mim_m3_1 units, Rz in res_high_po. Drawn, 116.14 x 57.20 um.
+   * - yelcap_div
+     - VOUT VFB VSS
+     - res_high_po 2:1 divider, 60 kOhm in all, with dummies. Schematic only.
+
+5. Electrical characteristics
+=============================
+
+The table below lists every row of the sign-off with its minimum, typical
+(tt) and maximum over the corners it is judged at. The corners are tt
+(1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V,
+105 C), fast_cold (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V, 105 C),
+with the kit's high resistor and capacitor corners at the slow ones and the
+low ones at the fast ones. Every figure simulates the extracted yelcap_ea
+and yelcap_pass with their wiring capacitance, together with the schematic
+bias generator and divider with their estimated wire loads, and the
+benches feed VIN through 0.5 Ohm and VREF through 2 kOhm. The sign-off's
+values file marks these runs "schematic" because two leaves are not drawn.
+The model rows compare the Verilog-A model with the same cells.
+
+.. include:: characteristics.rst
+
+6. Typical curves
+=================
+
+Each curve names its source and run folder below it. The transistor
+curves come from the curve files that the benches wrote in the sign-off run
+of section 5 (build/signoff/yelcap), drawn by doc/curves.gp with
+``make curves``. The model curves come from the model bench and the model
+sweeps, drawn by doc/model_curves.gp with ``make model-curves``.
+
+6.1 Load and line regulation
+----------------------------
+
+.. image:: yelcap_load_regulation.png
+
+.. image:: yelcap_line_regulation.png
+
+6.2 Supply rejection
+--------------------
+
+The transistors' rejection at 10 mA at each corner is shown first, then the
+model from 1 Hz to 1 GHz at three loads. From 3 kHz to 10 MHz the model
+lies within 0.4 dB of the transistors at tt and 10 mA. Below 3 kHz it reads
+up to 3.7 dB high, because its EA output resistance is fitted at the 1 mA
+operating point, where VG sits higher than at 10 mA. Rejection falls to
+about 0 dB between 1 and 50 MHz, where the loop has no gain left.
+
+.. image:: yelcap_psrr.png
+
+.. image:: yelcap_model_rejection.png
+
+The model curves of this section and the next come from ``make rejection``
+and ``make stability`` on commit 1824274, run on 2026-12-25, which fitted the
+model at the five corners into build/model/fit and swept it. Both ran to the
+end with no failed simulation.
+
+6.3 Phase margin and unity-gain frequency against load
+------------------------------------------------------
+
+The stability map runs the model from 10 uA to 20 mA at the five corners,
+with the loop broken at VFB and at VG and the worse margin plotted. Over the
+specified 100 uA to 10 mA the margin stays above 68 degrees. Below the
+specified range it falls, to 37.4 degrees at 10 uA at fast_hot, because the
+pass device's gm and so the second pole fall with the load.
+
+.. image:: yelcap_stability.png
+
+6.4 Load step
+-------------
+
+The first plot is the transistors at each corner with the load current.
+The second lays the model (dashed) over the transistors of the model bench
+at each corner.
+
+.. image:: yelcap_loadstep.png
+
+.. image:: yelcap_model_loadstep.png
+
+6.5 Start-up
+------------
+
+.. image:: yelcap_startup.png
+
+6.6 Layout
+----------
+
+The drawn cells, plotted by Magic from the layout scripts (``make plots``).
+
+.. image:: yelcap_ea_layout.png
+
+.. image:: yelcap_pass_layout.png
+
+7. Verilog-A model
+==================
+
+model/yelcap.va holds three modules, compiled by OpenVAF into one OSDI
+library (``make model``, build/model/yelcap.osdi). model/yelcap_cells.spice
+wraps them in subcircuits with the names and ports of the transistor cells,
+so every bench runs on the model unchanged.
+
+- yelcap_ea_va: i = Is tanh(gm1 (V(VFB) - V(VREF)) / Is) into VG, with Is
+  taken separately for pull-up and pull-down, through the folding pole.
+  The output resistance R1 returns the share kin of VIN to VG, C1 is split
+  between VSS and VIN, and the output swing ends softly at the fitted floor
+  and ceiling. The boost is a high-pass (Cb, Rb) from VOUT with a lag of its
+  own, added to the input drive with gain gmb. The supply current includes
+  the bias generator.
+- yelcap_pass_va: an EKV interpolation,
+  ``I = Ispec (qf^2 - qr^2) (1 + lambda |Vsd|)`` with
+  ``qf,r = ln(1 + exp((Vsg - Vt - {0, n Vsd}) / (2 n UT)))``, which gives gm
+  following the load current and the triode region in dropout. The gate
+  charge is an overlap part plus a channel part that follows the forward
+  charge, and Cc is in series with Rz from VG to VOUT.
+- yelcap_div_va: the divider's two resistors and its VFB capacitance.
+
+The model bench (benches/model.tcl, the bench model of signoff/yelcap.toml)
+fits every parameter at each corner from block benches of the extracted EA
+and pass cell, biased by the schematic generator: EA AC from VFB, from VIN
+and into VG with VG held at the loop's 1 mA operating point, a 200 mV input step
+for Is, a sweep of VG for the swing, a 50 mV step of VOUT for the boost, the
+pass cell's AC with the channel off for Cc and Rz, its DC sweep for the EKV
+parameters, its AC at 100 uA, 1 mA and 10 mA for gm2, gds and the gate
+capacitances, and the divider and rail. It then runs the load step, the
+loop at three loads and the supply rejection on the model and on the
+transistors. The fit prints its residuals, which in the run below were
+2.6 to 4.1% of the peak for the boost step and 5.7 to 11.1% rms for the
+pass current from 3 uA to 30 mA.
+
+.. include:: agreement.rst
+
+To simulate with the model in ngspice, load the OSDI library before the
+netlist and include the wrapper, the cards of the corner and the top level::
+
+   .include build/model/fit/spec/model/tt/header.spice
+   .include model/yelcap_cells.spice
+   .include build/model/fit/spec/model/tt/params.spice
+   .include spice/yelcap.spice
+   Xldo vin vout vref 0 yelcap
+   .control
+   pre_osdi build/model/yelcap.osdi
+   ...
+   .endc
+
+The cards are fitted in each corner's own run folder (``make rejection``
+leaves them in build/model/fit). The model is continuous-time only and
+holds the loop from small signal to the slew of a full load step. It has no
+start-up behaviour, noise or mismatch.
+
+8. Pole calculator
+==================
+
+calc/poles.tcl evaluates the separated-pole expressions
+p1 = 1 / (2 pi gm2 R2 R1 Cc), p2 = gm2 Cc / (2 pi (C1 C2 + Cc (C1 + C2)))
+and z = 1 / (2 pi Cc (Rz - 1/gm2)) from an operating-point file of "name
+value" lines, fits two poles and a zero to a loop-gain file written by
+ngspice's wrdata, and prints both with their ratios::
+
+   tclsh calc/poles.tcl OP_FILE [AC_FILE]
+
+It says where the expressions are out of range (p2 and the zero within a
+factor of 3, or p1 less than 10 times below p2), and stops with a message
+naming any missing or non-numeric input. ``make poles`` runs the model bench at
+tt and the calculator on its operating points (VG as node 1, VOUT as node 2,
+gm1 referred to VOUT through the divider, Cgd added to Cc) and the
+transistors' loop gain at the VFB break, at the three loads of the phase
+margin row.
+
+The tables below are the calculator's output. At 10 mA, where the
+expressions are in range, the DC gain, p1 and the zero agree with the fit
+within 25%. The fitted second pole, 14.7 MHz, lies far below the
+expression's 92 MHz, because the folding pole (34 MHz at tt), the boost's
+lag and the Rz C1 pole fall inside the fitting band and a two-pole fit
+lumps them into one. At 1 mA the fit finds p2 and the zero a near doublet,
+and at 100 uA the expressions do, so no ratio is judged there. The phase
+margin rows therefore rest on the broken-loop simulations, not on the
+expressions.
+
+.. include:: poles.rst
+
+9. Views
+========
+
+Each view is built from source by make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 44
+
+   * - View
+     - Where
+     - Use
+   * - Schematic
+     - ``xschem/*.sch`` with ``xschem/xschemrc``
+     - Open in xschem with ``xschem --rcfile xschem/xschemrc``. The kit's
+       symbols come from $PDK_ROOT.
+   * - SPICE netlist
+     - ``build/xschem/*.spice`` (``make netlists``), spice/yelcap.spice
+     - Include the four cell netlists and the top level after the kit's
+       models. xschem writes the subcircuit lines commented (``**.subckt``), so
+       uncomment them to use a netlist in ngspice alone.
+   * - Layout
+     - layout/yelcap_ea.tcl, layout/yelcap_pass.tcl (``make layout``,
+       build/gds/)
+     - Magic Tcl scripts that place the kit's devices and write GDS with
+       every port labelled. Bias and divider are not drawn.
+   * - Extracted netlist
+     - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and yelcap_pass)
+       writes build/extracted/CELL.spice
+     - Capacitance-only extraction with every finger its own device. Wire
+       resistance is in the strap figures of the layout scripts.
+   * - Verilog-A model
+     - model/yelcap.va, model/yelcap_cells.spice (``make model``)
+     - Load the OSDI library and include the wrapper and the cards of a
+       corner, as in section 7.
+   * - Pole calculator
+     - calc/poles.tcl
+     - Section 8.
+
+10. Application notes
+=====================
+
+Place the 100 pF of MIM decoupling beside VOUT and keep the strap from the
+pass cell to it and from the supply to VIN each below 0.5 Ohm, the
+allowance that the dropout and load-step benches carry. The pass cell's
+straps are 0.26 Ohm at 105 C.
+
+Drive VREF from a source of about 2 kOhm or less. The benches use 2 kOhm
+with 2 pF. Offset and noise of the reference pass to VOUT times two.
+
+The specified load range starts at 100 uA. Below it the phase margin falls
+(section 6.3), to 43.3 degrees at 20 uA and 55.7 degrees at 50 uA at
+fast_hot in the model, so a load that can idle lower needs a bleed of about
+50 uA.
+
+Rejection is at least 42 dB at 10 kHz and falls to near 0 dB from 1 to
+50 MHz. Ripple on VIN in that band reaches the core rail, so the supply
+of a noisy domain needs its own filtering there.
+
+After a 10 us input ramp the output settles within 2% in at most 9.8 us
+from the start of the ramp, at 100 uA and at 10 mA.
+
+11. Open items
+==============
+
+At the commit of this datasheet signoff/pending, the project's list of
+open items, holds no entry: every row of the specification is built and met.
+Beyond it, the bias generator and the divider are not drawn, so every figure
+above uses their schematics with estimated wire loads. The sign-off's drawn
+checks run no antenna or density rules, and the block rows of the drawn
+cells simulate no mismatch. No noise figure is given.

@@ -26,8 +26,7 @@ The 0.6 V reference comes from outside the IP.
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run by
 .ci/run on a clean clone on 2026-12-25 on the design of this commit, with the
-verdict SIGNOFF OPEN: every row is met but the model's, which is not built
-yet. Every row simulates the extracted yelcap_ea and yelcap_pass, with their
+verdict SIGNOFF PASS. Every row simulates the extracted yelcap_ea and yelcap_pass, with their
 wiring capacitance, together with the schematic bias generator and divider,
 at the five locked corners, with 50 fixed-seed mismatch samples at slow_cold
 where the row asks for them. Dropout and undershoot, which the specification
@@ -52,7 +51,9 @@ states on the extracted core, are among them.
 | Bias start-up from the zero-current state | at most 5 | 1.27 | us | slow_hot | extracted EA and pass | met |
 | Pass gate above the EA output floor at 10 mA (project row) | at least 100 | 124.4 | mV | slow_cold | extracted EA and pass | met |
 | Pass gate below the EA output ceiling at 100 uA (project row) | at least 100 | 137.2 | mV | fast_hot | extracted EA and pass | met |
-| Model load-step undershoot against the extracted transistors | at most 20 | | % | | | not built, open |
+| Model load-step undershoot against the extracted transistors | at most 20 | 8.11 | % | slow_cold | model against extracted EA and pass | met |
+| Model's own load-step undershoot (project row) | at most 150 | 101.3 | mV | slow_hot | model | met |
+| Model's rejection at 10 kHz and 10 mA, distance from the transistors' (project row) | at most 3 | 0.282 | dB | fast_hot | model against extracted EA and pass | met |
 
 The same CI run signs off the drawn cells and the crossings:
 
@@ -62,9 +63,13 @@ The same CI run signs off the drawn cells and the crossings:
 | signoff/yelcap_pass.toml | DRC, LVS, extraction; gate-node capacitance at 10 mA with wiring, at most 3 pF; the Cc plate fault caught by LVS | 1.006 pF | fast_cold | SIGNOFF PASS |
 | signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
 
-The transient benches at the crossings (`make crossings`, outside CI) and their
-figures are in doc/crossings.rst. What is not built yet, and every row not yet
-met, stands in `signoff/pending`, which CI prints.
+The same run caught both planted circuit faults: the start-up injector cut
+from VBP (row bias_startup) and the EA tail strapped on 4 of its 16 fingers,
+which takes the model's own undershoot to 181.1 mV at slow_hot (row
+model_own_undershoot). The transient benches at the crossings
+(`make crossings`, outside CI) and their figures are in doc/crossings.rst.
+What is not built yet, and every row not yet met, stands in
+`signoff/pending`, which CI prints.
 
 ## 2. Blocks
 

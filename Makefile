@@ -136,7 +136,8 @@ poles: $(MODEL) netlists layout
 	   done; } > doc/poles.rst
 	@cat doc/poles.rst
 
-# Known-answer tests of the bench measurements and the strap calculation
+# Known-answer tests of the bench measurements, the strap calculation and
+# the pole calculator
 check:
 	tclsh tests/measures.tcl
 	tclsh tests/straps.test

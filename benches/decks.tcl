@@ -86,6 +86,14 @@ proc bench_body {bench {params {}}} {
     return [join $body \n]
 }
 
+# A deck's text with one source or line changed, which must be there
+proc replace_once {body old new} {
+    if {[string first $old $body] < 0} {
+        fail "the deck text has no '$old' to replace"
+    }
+    string map [list $old $new] $body
+}
+
 # Complex columns written by wrdata: frequency, then real and imaginary
 # parts of each vector
 proc read_ac {path} {

@@ -6,15 +6,14 @@ package require Tcl 8.6
 package require fileutil
 package require math::optimize
 
-set root      [pwd]
-set bench_dir [file join $root benches]
-set osdi      [file join $root build model yelcap.osdi]
-set top       [file join $root spice yelcap.spice]
-set rail      [file join $bench_dir rail.inc]
-set pi        3.141592653589793
-source [file join $bench_dir decks.tcl]
+set root [pwd]
+source [file join $root benches decks.tcl]
+set osdi [file join $root build model yelcap.osdi]
+set top  [file join $root spice yelcap.spice]
+set rail [file join $bench_dir rail.inc]
+set pi   3.141592653589793
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
@@ -23,7 +22,6 @@ set dir     $env(SIGNOFF_DIR)
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set params  [file join $dir params.spice]
-set vdd     $env(SIGNOFF_VDD)
 set temp    $env(SIGNOFF_TEMP)
 if {![file exists $osdi]} {
     fail "$osdi is missing; run make model"
@@ -158,7 +156,7 @@ set vg0 [expr {$vg_op(1m) - $kin * $vin_op(1m)}]
 set up   [expr {$vfb_op(1m) + 0.2}]
 set down [expr {$vfb_op(1m) - 0.2}]
 set step_source "pwl(0 $vfb_op(1m) 100n $vfb_op(1m) 101n $up 1u $up 1.001u $down 2u $down)"
-set ea_step [simulate ea_step transistors "[string map [list "dc $vfb_op(1m) ac {afb}" $step_source] $ea_fixture]
+set ea_step [simulate ea_step transistors "[replace_once $ea_fixture "dc $vfb_op(1m) ac {afb}" $step_source]
 .control
 tran 1n 2u
 meas tran isrc avg i(vg) from=0.8u to=1u
@@ -189,7 +187,7 @@ set vroof  [positive [need $ea_swing vroof ea_swing] vroof]
 # Boost: VG current after a 50 mV fall of VOUT with a 1 ns edge
 set fall 0.05
 set low [expr {$vout_op(1m) - $fall}]
-simulate ea_boost transistors "[string map [list "dc $vout_op(1m) ac {aout}" "pwl(0 $vout_op(1m) 100n $vout_op(1m) 101n $low)"] $ea_fixture]
+simulate ea_boost transistors "[replace_once $ea_fixture "dc $vout_op(1m) ac {aout}" "pwl(0 $vout_op(1m) 100n $vout_op(1m) 101n $low)"]
 .control
 tran 0.2n 1.1u
 linearize
@@ -252,7 +250,6 @@ proc boost_error {gmb_us tauh_ns taul_ns} {
     return [expr {$sum * 1e12}]
 }
 set peak 0.0
-set charge_vg 0.0
 foreach sample $samples {
     set peak [expr {max($peak, -[lindex $sample 1])}]
 }
@@ -268,13 +265,15 @@ set boost_residual [expr {sqrt([dict get $fit y] * 1e-12 / [llength $samples]) /
 # Pass device, Miller capacitor and nulling resistor
 # ---------------------------------------------------------------------------
 
-# Cc and Rz with the channel off (VG at VIN): the admittance from VOUT into
-# VG is that of Cgd beside Cc in series with Rz.
+# The pass cell at the loop's 1 mA input and output voltages. Cc and Rz
+# come with the channel off (VG at VIN): the admittance from VOUT into VG
+# is that of Cgd beside Cc in series with Rz.
+set vin_pass $vin_op(1m)
 set pass_fixture "
 .option num_threads=1
 .param ag=0 aout=0
-Vin   vin 0 dc $vdd
-Vg    vg 0 dc $vdd ac {ag}
+Vin   vin 0 dc $vin_pass
+Vg    vg 0 dc $vin_pass ac {ag}
 Vout  vout 0 dc $vout_op(1m) ac {aout}
 Xpass vin vg vout 0 yelcap_pass"
 
@@ -323,10 +322,10 @@ set compensation_residual [expr {sqrt([dict get $fit y] / [llength $branch])}]
 
 # DC sweep of the gate at the loop's drain voltage, then the gate voltages
 # of the two ends of the load step
-set vsd [expr {$vin_op(1m) - $vout_op(1m)}]
-set pass [simulate pass_dc transistors "[string map [list "dc $vdd ac {ag}" "dc 0"] $pass_fixture]
+set vsd [expr {$vin_pass - $vout_op(1m)}]
+set pass [simulate pass_dc transistors "[replace_once $pass_fixture "dc $vin_pass ac {ag}" "dc 0"]
 .control
-dc vg 0 $vdd 0.002
+dc vg 0 $vin_pass 0.002
 let id = -i(vin)
 wrdata pass_dc.dat id
 meas dc vg_100u when id=100u
@@ -340,7 +339,7 @@ set sweep {}
 foreach row [read_real [file join $dir pass_dc pass_dc.dat]] {
     lassign $row vg id
     if {$id >= 3e-6 && $id <= 30e-3} {
-        lappend sweep [list [expr {$vdd - $vg}] $id]
+        lappend sweep [list [expr {$vin_pass - $vg}] $id]
     }
 }
 if {[llength $sweep] < 20} {
@@ -377,7 +376,7 @@ set ekv_residual [expr {exp(sqrt([dict get $fit y] / [llength $sweep])) - 1}]
 # Small signal at the three loads: gm2, gds, and the gate capacitances,
 # from which the Cc branch found above is taken out
 foreach load $loads {
-    set ac [simulate pass_ac_$load transistors "[string map [list "dc $vdd ac {ag}" "dc $vg_pass($load) ac {ag}"] $pass_fixture]
+    set ac [simulate pass_ac_$load transistors "[replace_once $pass_fixture "dc $vin_pass ac {ag}" "dc $vg_pass($load) ac {ag}"]
 .control
 alterparam ag=1
 reset
@@ -420,7 +419,7 @@ proc two_point {c_low c_high share_low share_high} {
     list $overlap $channel
 }
 foreach load {100u 10m} {
-    set x [expr {($vdd - $vg_pass($load) - $vt) / (2 * $n * $ut)}]
+    set x [expr {($vin_pass - $vg_pass($load) - $vt) / (2 * $n * $ut)}]
     set share($load) [expr {1.0 / (1 + exp(-$x))}]
 }
 lassign [two_point $cgs(100u) $cgs(10m) $share(100u) $share(10m)] cgs0 cgsch

@@ -272,9 +272,9 @@ margin row.
 The tables below are the calculator's output. At 10 mA, where the
 expressions are in range, the DC gain, p1 and the zero agree with the fit
 within 25%. The fitted second pole, 14.7 MHz, lies far below the
-expression's 92 MHz, because the folding pole (34 MHz at tt), the boost's
-lag and the Rz C1 pole fall inside the fitting band and a two-pole fit
-lumps them into one. At 1 mA the fit finds p2 and the zero a near doublet,
+expression's 92 MHz. The boost's lag (5.8 MHz at tt) lies inside the
+fitting band, and the folding pole (34 MHz) and the Rz C1 pole lie within a
+decade above it and bend its phase, so a two-pole fit lumps them into one. At 1 mA the fit finds p2 and the zero a near doublet,
 and at 100 uA the expressions do, so no ratio is judged there. The phase
 margin rows therefore rest on the broken-loop simulations, not on the
 expressions.

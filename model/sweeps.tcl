@@ -27,13 +27,6 @@ set corners {tt slow_cold slow_hot fast_cold fast_hot}
 set rejection_loads {100u 1m 10m}
 set map_loads {10u 20u 50u 100u 200u 500u 1m 2m 5m 10m 20m}
 
-proc replace_once {body old new} {
-    if {[string first $old $body] < 0} {
-        fail "the bench text has no '$old' to replace"
-    }
-    string map [list $old $new] $body
-}
-
 # Curve files written with wr_vecnames: a header, then scale and values
 proc read_curve {path} {
     if {![file exists $path]} {

@@ -154,7 +154,7 @@ about 0 dB between 1 and 50 MHz, where the loop has no gain left.
 .. image:: yelcap_model_rejection.png
 
 The model curves of this section and the next come from ``make rejection``
-and ``make stability`` on commit 1824274, run on 2026-12-25, which fitted the
+and ``make stability`` on commit 6d5fdfa, run on 2026-12-25, which fitted the
 model at the five corners into build/model/fit and swept it. Both ran to the
 end with no failed simulation.
 

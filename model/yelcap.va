@@ -31,8 +31,8 @@ module yelcap_ea_va(VIN, VSS, VREF, VFB, VOUT, VG);
     parameter real vg0   = 0.0;                    // V, VG at VIN = 0 with no output current
     parameter real c1    = 0.2e-12 from [0:inf);   // F, VG to VSS
     parameter real c1in  = 0.1e-12 from [0:inf);   // F, VG to VIN
-    parameter real vfloor = 0.2;                   // V, lowest VG that the output stage holds
-    parameter real vroof  = 0.2;                   // V, least VIN - VG that it holds
+    parameter real vfloor = 0.2;                   // V, VG where the full pull-down halves
+    parameter real vroof  = 0.2;                   // V, VIN - VG where the full pull-up halves
     parameter real gclamp = 1e-3  from (0:inf);    // S, beyond the swing limits
 
     // Boost, a high-pass from VOUT into the folding node

@@ -51,7 +51,7 @@ states on the extracted core, are among them.
 | Bias start-up from the zero-current state | at most 5 | 1.27 | us | slow_hot | extracted EA and pass | met |
 | Pass gate above the EA output floor at 10 mA (project row) | at least 100 | 124.4 | mV | slow_cold | extracted EA and pass | met |
 | Pass gate below the EA output ceiling at 100 uA (project row) | at least 100 | 137.2 | mV | fast_hot | extracted EA and pass | met |
-| Model load-step undershoot against the extracted transistors | at most 20 | 8.11 | % | slow_cold | model against extracted EA and pass | met |
+| Model load-step undershoot against the extracted transistors | at most 20 | 8.04 | % | slow_cold | model against extracted EA and pass | met |
 | Model's own load-step undershoot (project row) | at most 150 | 101.3 | mV | slow_hot | model | met |
 | Model's rejection at 10 kHz and 10 mA, distance from the transistors' (project row) | at most 3 | 0.282 | dB | fast_hot | model against extracted EA and pass | met |
 

@@ -7,7 +7,7 @@ package require Tcl 8.6
 package require math::linearalgebra
 
 namespace eval poles {
-    variable names      {gm1 gm2 R1 R2 C1 C2 Cc Rz}
+    variable names      {gm1 gm2 R1 R2 C1 C2 Cc Rz fboost}
     variable pi         3.14159265358979323846
     variable number     {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -19,6 +19,7 @@ namespace eval poles {
     # Range of the separated-pole expressions
     variable separation     10.0
     variable doublet        3.0
+    variable below_p3       3.0
 }
 
 # ---------------------------------------------------------------------------
@@ -80,10 +81,11 @@ proc poles::read_op {path} {
             fail "$path: $name is not a number: $text"
         }
 
-        # Rz = 0 is a loop without a nulling resistor
-        if {$name eq "Rz"} {
+        # Rz = 0 is a loop without a nulling resistor, fboost = 0 one
+        # without a boost
+        if {$name in {Rz fboost}} {
             if {$value < 0} {
-                fail "$path: Rz is negative: $text"
+                fail "$path: $name is negative: $text"
             }
         } elseif {$value <= 0} {
             fail "$path: $name is not positive: $text"
@@ -353,7 +355,7 @@ proc poles::residual {points b0 b1 a1 a2 omega0} {
 # Range of the expressions
 # ---------------------------------------------------------------------------
 
-proc poles::range_faults {found source} {
+proc poles::range_faults {found source {ceilings {}}} {
     variable separation
     variable doublet
     set faults {}
@@ -374,7 +376,34 @@ proc poles::range_faults {found source} {
                 $source $spread $doublet]
         }
     }
+
+    # Poles that the two-pole expressions leave out
+    foreach {label ceiling} $ceilings {
+        foreach {name value} [list p2 $p2 |z| $z] {
+            if {$value ne "" && $value > $ceiling} {
+                lappend faults [format "%s: %s %s lies above %s, %s" \
+                    $source $name [hertz $value] $label [hertz $ceiling]]
+            }
+        }
+    }
     return $faults
+}
+
+# Frequencies above which p2 and z leave the two-pole picture: a third of
+# the Rz C1 pole, and the boost's corner where there is a boost
+proc poles::ceilings {values} {
+    variable pi
+    variable below_p3
+    dict with values {}
+    set ceilings {}
+    if {$Rz > 0} {
+        set p3 [expr {1.0 / (2 * $pi * $Rz * $C1)}]
+        lappend ceilings "a third of the Rz C1 pole" [expr {$p3 / $below_p3}]
+    }
+    if {$fboost > 0} {
+        lappend ceilings "the boost's corner" $fboost
+    }
+    return $ceilings
 }
 
 # ---------------------------------------------------------------------------
@@ -423,6 +452,7 @@ proc poles::ratio {fitted expected} {
 }
 
 proc poles::report {values expressions {fitted {}} {band {}}} {
+    variable pi
     dict with values {}
 
     # Expressions
@@ -441,7 +471,15 @@ proc poles::report {values expressions {fitted {}} {band {}}} {
     puts [format "  Rz %.4g ohm is %s 1/gm2 %.4g ohm: zero %s" \
         $Rz $relation [expr {1.0 / $gm2}] [plane [dict get $expressions z]]]
 
-    set faults [range_faults $expressions expressions]
+    if {$Rz > 0} {
+        puts [format "  %-8s %-16s %s" p3 [hertz [expr {1.0 / (2 * $pi * $Rz * $C1)}]] \
+            "1 / (2 pi Rz C1), p2 and |z| within a third of it"]
+    }
+    if {$fboost > 0} {
+        puts [format "  %-8s %-16s %s" boost [hertz $fboost] "boost corner, given, p2 and |z| below it"]
+    }
+    set ceilings [ceilings $values]
+    set faults [range_faults $expressions expressions $ceilings]
     if {[llength $fitted] == 0} {
         report_range $faults
         return
@@ -465,7 +503,7 @@ proc poles::report {values expressions {fitted {}} {band {}}} {
     puts [format "  ugf      %s, from the data" [hertz [dict get $band ugf] none]]
     puts [format "  residual %.3g%% rms, %.3g%% worst, relative to |H|" \
         [expr {100 * [dict get $fitted residual]}] [expr {100 * [dict get $fitted worst]}]]
-    set fit_faults [range_faults $fitted fit]
+    set fit_faults [range_faults $fitted fit $ceilings]
     set faults     [concat $faults $fit_faults]
 
     # Side by side

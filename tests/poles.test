@@ -223,6 +223,39 @@ test separated {p1 far below p2 and z far from p2 are in range} -body {
 } -result {}
 
 # ---------------------------------------------------------------------------
+# Poles outside the two-pole picture
+# ---------------------------------------------------------------------------
+
+# poles_third_pole.op: p3 = 1 / (2 pi 20 kOhm 2 pF) = 3.979 MHz, a third of it
+# 1.326 MHz, below p2 = 49.74 MHz and z = 1.608 MHz.
+test third-pole {an Rz C1 pole below p2 puts the expressions out of range} -body {
+    lassign [calculate [case_file poles_third_pole.op]] status output
+    list $status \
+        [string match "*p3 *3.979 MHz*" $output] \
+        [string match "*expressions are out of range*" $output] \
+        [string match "*expressions: p2 49.74 MHz lies above a third of the Rz C1 pole, 1.326 MHz*" $output] \
+        [string match "*expressions: |z| 1.608 MHz lies above a third of the Rz C1 pole*" $output] \
+        [string match "*in range.*" $output]
+} -result {0 1 1 1 1 0}
+
+# poles_boost.op: the two-pole network with a boost corner at 1 MHz, below
+# p2 = 6.577 MHz. With no boost the same network is in range.
+test boost-corner {a boost corner below p2 puts the expressions out of range} -body {
+    lassign [calculate [case_file poles_boost.op]] status output
+    list $status \
+        [string match "*expressions: p2 6.577 MHz lies above the boost's corner, 1 MHz*" $output] \
+        [llength [poles::range_faults [expressed two_pole] expressions \
+            [poles::ceilings [poles::read_op [case_file poles_two_pole.op]]]]]
+} -result {0 1 0}
+
+test negative-boost {a negative boost corner fails} -body {
+    set path [file join $runs negative_boost.op]
+    fileutil::writeFile $path [string map {"fboost 0" "fboost -1e6"} \
+        [fileutil::cat [case_file poles_two_pole.op]]]
+    join [calculate $path]
+} -match glob -result {1 *negative_boost.op: fboost is negative: -1e6}
+
+# ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
 

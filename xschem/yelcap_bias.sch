@@ -18,8 +18,9 @@ overpowers MS1 once biased.} 230 -150 0 0 0.2 0.2 {}
 T {Start-up injector, off once VBN is up} 390 -230 0 0 0.2 0.2 {}
 T {Unit PMOS of the unity mirror, LVT so
 the stack fits at 1.62 V and -40 C. L=4 and
-32 um2 cut the spread of the EA's tail
-current about threefold against 4 um2.} 710 -385 0 0 0.2 0.2 {}
+64 um2 cut the mismatch sigma of the EA's
+tail current fourfold against 4 um2, by
+area scaling.} 710 -385 0 0 0.2 0.2 {}
 T {Diode setting VBP for the EA tail
 and the cascode bias} 1030 -385 0 0 0.2 0.2 {}
 T {Unit NMOS diode, long L to match

@@ -11,12 +11,13 @@ T {yelcap_pass.sch  Pass device with Miller compensation} 40 -585 0 0 0.5 0.5 {}
 T {compensation} 240 -490 0 0 0.3 0.3 {}
 T {pass device} 700 -490 0 0 0.3 0.3 {}
 T {RZ near 4.2 kOhm, far above 1/gm2 at
-100 uA and 105 C, puts the zero near
-4x the UGF.} 400 -285 0 0 0.2 0.2 {}
-T {Cc of 7.4 pF in 5 units for a UGF near
-1.3 MHz at slow_hot, bottom plate on VOUT.
-Below the 12 pF first estimate because the
-pair gives 194 uS, and still 5x the gate.} 420 -170 0 0 0.2 0.2 {}
+100 uA and 105 C, puts the zero 2.5 to
+2.8x the UGF.} 400 -285 0 0 0.2 0.2 {}
+T {Cc of 7.3 pF in 5 units keeps the UGF
+above 1 MHz at slow_hot with the boost's
+own Miller capacitance beside it, so it sits
+below the 12 pF first estimate. Bottom plate
+on VOUT, still 5x the gate.} 420 -170 0 0 0.2 0.2 {}
 T {Pass device of 72 fingers at 10 um, sized for
 dropout at slow_hot, VG margin at slow_cold
 and VG ceiling at fast_hot. L = 0.18 um, since

@@ -1,0 +1,46 @@
+// ---------------------------------------------------------------------------
+// yelcap_ctrl.sv  Serial trim and range register
+// ---------------------------------------------------------------------------
+
+module yelcap_ctrl (
+    input  logic       RST_N,
+    input  logic       SCK,
+    input  logic       SDI,
+    input  logic       LE,
+    output logic       SDO,
+    output logic [4:0] TRIM,
+    output logic       RANGE
+);
+
+    // TRIM = 16, RANGE = 0
+    localparam logic [5:0] NOMINAL = 6'b100000;
+
+    logic [5:0] shift;
+    logic [5:0] shadow;
+
+    // Shift register
+    always_ff @(posedge SCK or negedge RST_N)
+        if (!RST_N)
+            shift <= NOMINAL;
+        else if (!LE)
+            shift <= {shift[4:0], SDI};
+
+    // Shadow register
+    always_ff @(posedge SCK or negedge RST_N)
+        if (!RST_N)
+            shadow <= NOMINAL;
+        else if (LE)
+            shadow <= shift;
+
+    // SDO is launched on the falling edge, half a cycle after the shift, so
+    // that the next register of a chain on a skewed SCK still takes the bit.
+    always_ff @(negedge SCK or negedge RST_N)
+        if (!RST_N)
+            SDO <= NOMINAL[5];
+        else
+            SDO <= shift[5];
+
+    assign TRIM  = shadow[5:1];
+    assign RANGE = shadow[0];
+
+endmodule

@@ -1,0 +1,5 @@
+module joined(A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+endmodule

@@ -2,13 +2,13 @@
 # Makefile  Yelcap netlists, simulations and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS    := yelcap_bias yelcap_ea yelcap_pass yelcap_div
+CELLS    := yelcap_bias yelcap_ea yelcap_pass yelcap_segment yelcap_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := yelcap_ea yelcap_pass
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias
+BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
 
@@ -16,12 +16,12 @@ MODEL    := build/model/yelcap.osdi
 FIT      := build/model/fit
 CORNERS  := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: all netlists layout model plots sim crossings curves model-curves gnuplot poles rejection stability \
+.PHONY: all netlists layout model ctrl plots sim crossings curves model-curves gnuplot poles rejection stability \
         check test clean
 
-all: netlists layout model
+all: netlists layout model ctrl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/yelcap_bias.fixture.spice
 
 layout: $(LAYOUTS)
 
@@ -33,6 +33,11 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# The generator as a plain subcircuit, for the EA block bench, where it is
+# a fixture and not a cell of the sign-off
+build/xschem/yelcap_bias.fixture.spice: build/xschem/yelcap_bias.spice
+	sed 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $< > $@
+
 # Each drawn cell is one Magic script, run from the project root. It writes
 # build/gds/CELL.gds and a plot, build/layout/CELL.pnm.
 build/gds/%.gds: layout/%.tcl
@@ -40,6 +45,19 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@: not written"; exit 1; }
+
+# Register: Yosys on the kit's typical Liberty, then SPICE over the kit's
+# cell netlists
+CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+ctrl: build/ctrl/yelcap_ctrl.spice
+
+build/ctrl/yelcap_ctrl.v: rtl/yelcap_ctrl.sv flow/synth.tcl
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log -c flow/synth.tcl || { rm -f $@; exit 1; }
+
+build/ctrl/yelcap_ctrl.spice: build/ctrl/yelcap_ctrl.v flow/netlist.tcl
+	tclsh flow/netlist.tcl $< $(CTRL_CELLS) $@
 
 # Verilog-A model
 model: $(MODEL)
@@ -136,15 +154,19 @@ poles: $(MODEL) netlists layout
 	   done; } > doc/poles.rst
 	@cat doc/poles.rst
 
-# Known-answer tests of the bench measurements, the strap calculation and
-# the pole calculator
+# Known-answer tests of the bench measurements, the strap calculation, the
+# pole calculator and the register's netlister, and the register's RTL bench
 check:
 	tclsh tests/measures.tcl
 	tclsh tests/straps.test
 	tclsh tests/poles.test
+	tclsh tests/netlist.test
+	@mkdir -p build/ctrl
+	iverilog -g2012 -Wall -Wno-timescale -o build/ctrl/yelcap_ctrl_tb.vvp rtl/yelcap_ctrl.sv tests/yelcap_ctrl_tb.sv
+	vvp -n build/ctrl/yelcap_ctrl_tb.vvp
 
 # Sign-off of every configuration, then the open items
-test: check netlists layout model
+test: check netlists layout model ctrl
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

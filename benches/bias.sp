@@ -3,7 +3,7 @@ Yelcap bias bench
 * bias.sp  Bias generator start-up from the zero-current state
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
 
@@ -20,7 +20,7 @@ Xpass   vin_held vg rail_held 0 yelcap_pass
 * Ramped case: VIN from 0 V over 10 us
 Vramp   vsrc_ramp 0 pwl(0 0 10u {vdd})
 Rramp   vsrc_ramp vin_ramp 0.5
-Xramp   vin_ramp vout_ramp vref 0 yelcap
+Xramp   vin_ramp vout_ramp vref 0 regulator
 Xdec2   vout_ramp 0 core_decap
 Rload2  vout_ramp 0 12k
 
@@ -39,7 +39,7 @@ set ns_design = $&v(xbias.ns)
 tran 2n 20u uic
 
 meas tran ns_held avg v(xbias.ns) from=18u to=20u
-meas tran ns_ramp avg v(xramp.xbias.ns) from=18u to=20u
+meas tran ns_ramp avg v(xramp.xcore.xbias.ns) from=18u to=20u
 
 * No figure from a generator that ends away from its design current
 if abs(ns_held / $ns_design - 1) < 0.2
@@ -52,7 +52,7 @@ else
 end
 
 if abs(ns_ramp / $ns_design - 1) < 0.2
-  let distance_ramp = abs(v(xramp.xbias.ns) / ns_ramp - 1)
+  let distance_ramp = abs(v(xramp.xcore.xbias.ns) / ns_ramp - 1)
   meas tran start_ramp when distance_ramp=0.05 cross=last
   let start_ramp_us = start_ramp * 1e6
   print start_ramp_us

@@ -8,7 +8,7 @@ set bench_dir   [file dirname [file normalize [info script]]]
 set model_cells [file join [file dirname $bench_dir] model yelcap_cells.spice]
 
 proc fail {message} {
-    puts stderr "model: $message"
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
     exit 1
 }
 
@@ -19,7 +19,7 @@ proc simulate {name view body} {
     set folder [file join $dir $name]
     file mkdir $folder
 
-    set text "Yelcap model bench, $name\n.include $header\n"
+    set text "Yelcap [file rootname [file tail $::argv0]] bench, $name\n.include $header\n"
     switch -- $view {
         transistors { append text ".include $netlist\n" }
         model {

@@ -3,9 +3,12 @@ Yelcap dropout bench
 * dropout.sp  Dropout at 10 mA, read at the VIN pin
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
+
+* Load doubles in the high range
+.param range=0
 
 * Supply and reference
 Vsupply vsrc 0 {vdd}
@@ -13,13 +16,11 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator behind the strap allowance of its layout, 0.5 Ohm at each pin
-Rstrap_in  vin  vin_core   0.5
-Rstrap_out vout_core vout  0.5
-Xdut  vin_core vout_core vref 0 yelcap
+Xdut  vin vout vref 0 regulator range={range}
 
 * Core rail
 Xdec  vout 0 core_decap
-Iload vout 0 10m
+Iload vout 0 {10m * (1 + range)}
 
 .control
 dc vsupply 1.9 1.0 -1m

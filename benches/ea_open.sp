@@ -12,17 +12,10 @@ Vout    vout 0 1.2
 Vref    vref 0 0.6
 Vfb     vfb 0 dc 0.6 ac 1
 
-* Bias fixture in place of yelcap_bias, which stays schematic: 2.4 uA into
-* diodes the size of the generator's output devices (MP2 for VBP, MN1 for
-* VBN). 2.4 uA is the generator's lowest current over the five corners and
-* the eight crossings (2.43 uA at slow_cold: the schematic generator read
-* through an MB1-sized meter, ngspice in the sign-off's hsa mode, a check
-* run not kept in the project), so every corner here runs the EA at or
-* below the current that the regulator gives it.
-Iref_p  vbp 0 2.4u
-XDp     vbp vbp vin vin sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2
-Iref_n  vin vbn 2.4u
-XDn     vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
+* Bias from the generator's schematic netlist, written as a plain
+* subcircuit by make, since the generator is not a cell of this sign-off
+.include ../build/xschem/yelcap_bias.fixture.spice
+Xbias   vin 0 vbp vbn yelcap_bias
 
 * EA loaded by Cc alone, five MIM units to ground
 Xea vin 0 vbp vbn vref vfb vout vg yelcap_ea

@@ -3,9 +3,12 @@ Yelcap loadstep bench
 * loadstep.sp  Undershoot for a 0.1 to 10 mA load step
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
+
+* Loads double in the high range
+.param range=0
 
 * Supply and reference
 Vsupply vsrc 0 {vdd}
@@ -13,9 +16,9 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator and core rail
-Xdut  vin vout vref 0 yelcap
+Xdut  vin vout vref 0 regulator range={range}
 Xdec  vout 0 core_decap
-Iload vout 0 pwl(0 100u 10u 100u 11u 10m 30u 10m)
+Iload vout 0 pwl(0 {100u * (1 + range)} 10u {100u * (1 + range)} 11u {10m * (1 + range)} 30u {10m * (1 + range)})
 
 .control
 * The load current for the curve. A save without all would keep it alone.

@@ -6,6 +6,9 @@ Yelcap loop bench
 .include rail.inc
 .option num_threads=1
 .param iload=1m
+.param code=16
+.param range=0
+.csparam nominal_out={1.2 * (1 + 0.0019 * (code - 16))}
 .param inject_fb_v=0
 .param inject_fb_i=0
 .param inject_vg_v=0
@@ -16,11 +19,13 @@ Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
-* Regulator, wired as its top level but for the probes at VFB and VG
+* Regulator, wired as its core but for the probes at VFB and VG
 Xbias vin 0 vbp vbn yelcap_bias
 Xea   vin 0 vbp vbn vref vfb_amp vout vg_amp yelcap_ea
 Xpass vin vg vout 0 yelcap_pass
-Xdiv  vout vfb 0 yelcap_div
+Xseg  vin vg vout 0 range yelcap_segment
+Xdiv  vin vout vfb 0 trim0 trim1 trim2 trim3 trim4 yelcap_div
+Xcontrols vin 0 trim0 trim1 trim2 trim3 trim4 range core_controls code={code} range={range}
 
 * Probes, each a 0 V source in the loop and a current injection beside it.
 * The VG probe also opens the boost path from VOUT through the EA.
@@ -42,8 +47,10 @@ Vg_gm    vg_gm 0 dc 1.0
 
 .control
 op
-if abs(v(vout) - 1.2) > 0.036
-  echo "the output is outside 3% of 1.2 V"
+* The output must sit within 3% of the code's nominal value, 1.2 V moved
+* by the trim's design step of 0.19% a code
+if abs(v(vout) - nominal_out) > 0.036
+  echo "the output is outside 3% of its nominal value at this code"
   quit
 end
 set vfb_op = $&v(vfb)

@@ -3,9 +3,10 @@ Yelcap quiescent bench
 * quiescent.sp  Input current with no load
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
+.param range=0
 
 * Supply ramp and reference
 Vsupply vsrc 0 pwl(0 0 10u {vdd})
@@ -13,7 +14,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator and core rail, no load
-Xdut  vin vout vref 0 yelcap
+Xdut  vin vout vref 0 regulator range={range}
 Xdec  vout 0 core_decap
 
 .control

@@ -3,9 +3,13 @@ Yelcap regulation bench
 * regulation.sp  Output error over load, and pass gate margin
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
+
+* Loads double in the high range
+.param range=0
+.csparam load_scale={1 + range}
 
 * Supply and reference
 Vsupply vsrc 0 {vdd}
@@ -13,7 +17,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator and core rail
-Xdut  vin vout vref 0 yelcap
+Xdut  vin vout vref 0 regulator range={range}
 Xdec  vout 0 core_decap
 Iload vout 0 100u
 
@@ -22,22 +26,25 @@ Iload vout 0 100u
 set wr_singlescale
 set wr_vecnames
 
-dc iload 100u 10m 50u
+let load_low  = 100u * load_scale
+let load_high = 10m * load_scale
+let load_step = 50u * load_scale
+dc iload $&load_low $&load_high $&load_step
 wrdata regulation_load.dat v(vout)
 
 * Worst error against 1.2 V
 let error = abs(v(vout) - 1.2) / 1.2 * 100
 meas dc error_pct max error
 
-* Pass gate above the EA floor at 10 mA. The floor is the folding node
+* Pass gate above the EA floor at full load. The floor is the folding node
 * plus 0.1 V for the output cascode, where it leaves saturation.
-let gate_margin = v(xdut.vg) - v(xdut.xea.f1) - 0.1
+let gate_margin = v(xdut.xcore.vg) - v(xdut.xcore.xea.f1) - 0.1
 let vg_margin_mv = gate_margin[length(gate_margin) - 1] * 1000
 print vg_margin_mv
 
-* Pass gate below the EA ceiling at 100 uA. The ceiling is the mirror
-* node less 0.1 V for the PMOS output cascode.
-let gate_headroom = v(xdut.xea.pa) - 0.1 - v(xdut.vg)
+* Pass gate below the EA ceiling at the lightest load. The ceiling is the
+* mirror node less 0.1 V for the PMOS output cascode.
+let gate_headroom = v(xdut.xcore.xea.pa) - 0.1 - v(xdut.xcore.vg)
 let vg_headroom_mv = gate_headroom[0] * 1000
 print vg_headroom_mv
 
@@ -47,14 +54,14 @@ op
 let error_noload_pct = (v(vout) - 1.2) / 1.2 * 100
 print error_noload_pct
 
-* Line regulation at 10 mA and 100 uA. It runs after the last figure,
+* Line regulation at full and lightest load. It runs after the last figure,
 * since it leaves iload altered.
-alter iload dc = 10m
+alter iload dc = $&load_high
 dc vsupply 1.62 1.98 40m
-set sweep_10m = $curplot
-alter iload dc = 100u
+set sweep_high = $curplot
+alter iload dc = $&load_low
 dc vsupply 1.62 1.98 40m
-let vout_10m  = {$sweep_10m}.v(vout)
+let vout_10m  = {$sweep_high}.v(vout)
 let vout_100u = v(vout)
 wrdata regulation_line.dat vout_10m vout_100u
 .endc

@@ -3,10 +3,11 @@ Yelcap startup bench
 * startup.sp  Settling after a 10 us input ramp
 * ---------------------------------------------------------------------------
 
-.include ../spice/yelcap.spice
+.include ../spice/yelcap_core.spice
 .include rail.inc
 .option num_threads=1
 .param iload=1m
+.param range=0
 
 * Supply ramp and reference
 Vsupply vsrc 0 pwl(0 0 10u {vdd})
@@ -14,7 +15,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator, core rail and a resistive load of {iload} at 1.2 V
-Xdut  vin vout vref 0 yelcap
+Xdut  vin vout vref 0 regulator range={range}
 Xdec  vout 0 core_decap
 Rload vout 0 {1.2 / iload}
 

@@ -60,7 +60,7 @@ foreach corner $corners {
             set columns {}
             foreach load $rejection_loads {
                 set body [bench_body psrr]
-                set body [replace_once $body "Iload vout 0 10m" "Iload vout 0 $load"]
+                set body [replace_once $body "Iload vout 0 {10m * (1 + range)}" "Iload vout 0 $load"]
                 set body [replace_once $body "ac dec 20 100 10meg" "ac dec 20 1 1g"]
                 simulate rejection_$load model $body
                 lappend columns [read_curve [file join $dir rejection_$load psrr_curve.dat]]

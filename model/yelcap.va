@@ -149,13 +149,17 @@ module yelcap_div_va(VOUT, VFB, VSS);
     inout VOUT, VFB, VSS;
     electrical VOUT, VFB, VSS;
 
-    parameter real rtop = 30e3 from (0:inf);       // ohm
-    parameter real rbot = 30e3 from (0:inf);       // ohm
-    parameter real cfb  = 20e-15 from [0:inf);     // F
+    parameter real rtop   = 30e3 from (0:inf);     // ohm
+    parameter real rbot   = 30e3 from (0:inf);     // ohm
+    parameter real cfb    = 20e-15 from [0:inf);   // F
+    parameter real cff    = 0 from [0:inf);        // F, VOUT to VFB
+    parameter real gbleed = 0 from [0:inf);        // S, standing load
 
     analog begin
         I(VOUT, VFB) <+ V(VOUT, VFB) / rtop;
+        I(VOUT, VFB) <+ cff * ddt(V(VOUT, VFB));
         I(VFB, VSS)  <+ V(VFB, VSS) / rbot;
         I(VFB, VSS)  <+ cfb * ddt(V(VFB, VSS));
+        I(VOUT, VSS) <+ gbleed * V(VOUT, VSS);
     end
 endmodule

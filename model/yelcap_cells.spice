@@ -20,6 +20,12 @@ Nea VIN VSS VREF VFB VOUT VG yelcap_ea_fit
 Npass VIN VG VOUT VSS yelcap_pass_fit
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* The second segment is held off in the standard range, where the model is
+* fitted, and is left out.
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+.ends yelcap_segment
+
+* The model carries the divider at code 16, the trim inputs are not read.
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Ndiv VOUT VFB VSS yelcap_div_fit
 .ends yelcap_div

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
-* yelcap.spice  Yelcap regulator top level
+* yelcap.spice  Yelcap regulator top level with its register
 * ---------------------------------------------------------------------------
 
-.subckt yelcap VIN VOUT VREF VSS
-Xbias VIN VSS VBP VBN                    yelcap_bias
-Xea   VIN VSS VBP VBN VREF VFB VOUT VG   yelcap_ea
-Xpass VIN VG  VOUT VSS                   yelcap_pass
-Xdiv  VOUT VFB VSS                       yelcap_div
+.include yelcap_core.spice
+
+.subckt yelcap VIN VOUT VREF VSS RST_N SCK SDI LE SDO
+Xcore VIN VOUT VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_core
+Xctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_ctrl
 .ends yelcap

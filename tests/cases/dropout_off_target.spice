@@ -25,7 +25,12 @@ Bhold   held   VSS    V = min(1.0, V(drain))
 Vsense  held   VOUT   0
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

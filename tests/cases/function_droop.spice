@@ -6,6 +6,7 @@
 *> expect  error_pct  1.667  1%
 
 * Hand calculation
+*   Rp is the stand-in pass cell's 1.5 Ohm and the bench's 0.5 Ohm strap at VOUT.
 *   The output is 1.2 V behind Rp = 2 Ohm. In each window it feeds the
 *   60 kOhm divider and the bench's 1.2 kOhm load, Rl = 1.2k || 60k = 1176.5 Ohm.
 *   1 mA window     1.2 V x Rl / (Rl + Rp)                        = 1.19796 V
@@ -27,10 +28,26 @@ Rg  VG  VSS  1meg
 
 .subckt yelcap_pass VIN VG VOUT VSS
 Vset   set  VSS   1.2
-Rpass  set  VOUT  2
+Rpass  set  VOUT  1.5
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Register held at its reset word, SDO low
+.subckt yelcap_ctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
+Rtrim0  TRIM0  VSS  1k
+Rtrim1  TRIM1  VSS  1k
+Rtrim2  TRIM2  VSS  1k
+Rtrim3  TRIM3  VSS  1k
+Rtrim4  TRIM4  VIN  1k
+Rrange  RANGE  VSS  1k
+Rsdo    SDO    VSS  1k
+.ends yelcap_ctrl
+
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

@@ -22,5 +22,21 @@ Rg  VG  VSS  1meg
 
 .subckt yelcap_pass VIN VG VOUT VSS
 Vset   set  VSS   1.2
-Rpass  set  VOUT  2
+Rpass  set  VOUT  1.5
 .ends yelcap_pass
+
+* Register held at its reset word, SDO low
+.subckt yelcap_ctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
+Rtrim0  TRIM0  VSS  1k
+Rtrim1  TRIM1  VSS  1k
+Rtrim2  TRIM2  VSS  1k
+Rtrim3  TRIM3  VSS  1k
+Rtrim4  TRIM4  VIN  1k
+Rrange  RANGE  VSS  1k
+Rsdo    SDO    VSS  1k
+.ends yelcap_ctrl
+
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment

@@ -18,7 +18,7 @@ Rbn  VBN  VSS  1meg
 Rg  VG  VSS  1meg
 .ends yelcap_ea
 
-.subckt yelcap_div VOUT VFB VSS
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

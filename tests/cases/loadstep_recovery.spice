@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 *> bench   loadstep
-*> expect  undershoot_mv  62.58  2%
+*> expect  undershoot_mv  67.53  2%
 
 * Hand calculation
 *   The output sits at 1.2 V behind R = 10 Ohm in parallel with L = 10 uH,
@@ -11,7 +11,9 @@
 *   A current ramp of slope s into R || L gives a droop of
 *   s L (1 - exp(-t/tau)), the deepest at the end of the edge.
 *   slope        s = (10 mA - 0.1 mA) / 1 us                       = 9.9 mA/us
-*   undershoot   s L (1 - exp(-1)) = 99 mV x 0.6321                = 62.58 mV
+*   droop        s L (1 - exp(-1)) = 99 mV x 0.6321                = 62.58 mV
+*   strap        0.5 Ohm at VOUT x (10 mA - 0.1 mA)                = 4.95 mV
+*   undershoot   62.58 mV + 4.95 mV                                = 67.53 mV
 * The 60 kOhm divider and the 100 pF rail (10 Ohm x 100 pF = 1 ns) move this
 * by less than 0.1%. A bench that read the droop at the end of its window
 * would find almost nothing, and one that read the full R x step 99 mV.
@@ -31,7 +33,12 @@ Rpass  set  VOUT  10
 Lpass  set  VOUT  10u
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

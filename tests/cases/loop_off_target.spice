@@ -6,7 +6,7 @@
 *> expect  pm_deg   none
 *> expect  ugf_mhz  none
 *> expect  gm1_us   none
-*> log     the output is outside 3% of 1.2 V
+*> log     the output is outside 3% of its nominal value at this code
 
 * The cells of loop_pole_at_vg with a 3:1 divider, so the loop holds VFB
 * near 0.6 V with VOUT near 1.8 V. The bench stops after its operating point.
@@ -34,7 +34,12 @@ Gm2    VIN   VOUT  rest  VG  12.5m
 R2     VOUT  VSS   800
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  40k
 Rbot  VFB   VSS  20k
 .ends yelcap_div

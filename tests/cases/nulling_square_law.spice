@@ -23,3 +23,8 @@ Bdrain  VIN  VOUT  I = 2.5m * pow(max(V(VIN, VG) - 0.4, 0), 2)
 Rz      VG   mid   4k
 Cc      mid  VOUT  8p
 .ends yelcap_pass
+
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment

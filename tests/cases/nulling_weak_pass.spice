@@ -4,7 +4,7 @@
 
 *> bench   nulling
 *> expect  rz_gm  none
-*> log     no gate voltage in the sweep carries 100 uA
+*> log     no gate voltage in the sweep carries the lightest load
 
 * The pass of nulling_square_law at a tenth of its strength, so it carries
 * 0.25 mA/V2 x (1.0 V - 0.4 V)^2 = 90 uA at the end of the sweep and the
@@ -15,3 +15,8 @@ Bdrain  VIN  VOUT  I = 0.25m * pow(max(V(VIN, VG) - 0.4, 0), 2)
 Rz      VG   mid   4k
 Cc      mid  VOUT  8p
 .ends yelcap_pass
+
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment

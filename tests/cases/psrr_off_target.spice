@@ -5,7 +5,7 @@
 *> bench   psrr
 *> expect  psrr_10k_db   none
 *> expect  psrr_100k_db  none
-*> log     the output is outside 3% of 1.2 V at 10 mA
+*> log     the output is outside 3% of 1.2 V at full load
 
 * The network of psrr_lead with Vset 200 mV lower, so VOUT sits at 1.0 V
 * and the bench stops after its operating point.
@@ -27,7 +27,12 @@ Vset     set     VSS     0.982
 Ebuffer  VOUT    set     ripple  VSS  1
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 
 *> bench   regulation
-*> expect  error_pct     1.670  1%
+*> expect  error_pct     2.087  1%
 *> expect  vg_margin_mv  none
 *> expect  vg_headroom_mv  204.8  1%
-*> log     vector xdut.xea.f1 is not available
+*> log     vector xdut.xcore.xea.f1 is not available
 
 * The cells of regulation_droop with the EA's folding node renamed, as a
 * netlist that lost the name F1 would have it. The error is that of
@@ -30,7 +30,12 @@ Vrest  rest  VSS   1.0
 Gm2    VIN   VOUT  rest  VG  25m
 .ends yelcap_pass
 
-.subckt yelcap_div VOUT VFB VSS
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Rtop  VOUT  VFB  30k
 Rbot  VFB   VSS  30k
 .ends yelcap_div

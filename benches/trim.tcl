@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# trim.tcl  Trim range and steps, then a trim at test and its error
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require fileutil
+
+set root [pwd]
+source [file join $root benches decks.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir     $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set temp    $env(SIGNOFF_TEMP)
+set vdd     $env(SIGNOFF_VDD)
+foreach {name value} [list SIGNOFF_TEMP $temp SIGNOFF_VDD $vdd] {
+    if {![string is double -strict $value]} {
+        fail "$name is not a number: $value"
+    }
+}
+
+# The test conditions of the trim
+set test_temp   27
+set test_supply 1.8
+set test_load   1m
+
+# Lines that put the code vector on the pins at the present supply
+proc code_lines {} {
+    set lines {}
+    foreach place {1 2 4 8 16} bit {0 1 2 3 4} {
+        lappend lines "let level = supply * bit(code, $place)" "alter vtrim$bit dc = \$&level"
+    }
+    join $lines \n
+}
+
+# One run holds the sample: only the supply, the load, the code and the
+# temperature change, by alter and option, never by reset.
+set values [simulate trim transistors "
+.include [file join $root spice yelcap_core.spice]
+.include [file join $bench_dir rail.inc]
+.option num_threads=1
+
+* Supply and reference
+Vsupply vsrc 0 dc $vdd
+Rsupply vsrc vin 0.5
+Xref    vref 0 ref_source
+
+* Core behind the strap allowance, trim and range pins behind 10 kOhm
+Rstrap_in  vin vin_core 0.5
+Rstrap_out vout_core vout 0.5
+Xcore vin_core vout_core vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Vtrim0 level0 0 dc 0
+Vtrim1 level1 0 dc 0
+Vtrim2 level2 0 dc 0
+Vtrim3 level3 0 dc 0
+Vtrim4 level4 0 dc $vdd
+Vrange levelr 0 dc 0
+Rtrim0 level0 trim0 10k
+Rtrim1 level1 trim1 10k
+Rtrim2 level2 trim2 10k
+Rtrim3 level3 trim3 10k
+Rtrim4 level4 trim4 10k
+Rrange levelr range 10k
+
+* Core rail
+Xdec  vout 0 core_decap
+Iload vout 0 dc $test_load
+
+.control
+* Code to the pins at the present supply
+define bit(word, place) floor(word / place) - 2 * floor(word / (2 * place))
+* Every vector that lives across analyses is made before the first one,
+* since a vector made in an analysis's plot is gone from the next.
+let supply = $vdd
+let code = 16
+let level = 0
+let index = 0
+let outputs = vector(32)
+let tried = vector(3)
+let test_step = 0
+let guess = 16
+let candidate = 0
+let best_code = -1
+let best_error = 1
+
+* Every code at the corner, 1 mA
+while index < 32
+  let code = index
+[code_lines]
+  op
+  let outputs\[index\] = v(vout)
+  echo \"code \$&index output \$&v(vout) V\"
+  let index = index + 1
+end
+
+let range_down_pct = (outputs\[16\] - outputs\[0\]) / outputs\[16\] * 100
+let range_up_pct = (outputs\[31\] - outputs\[16\]) / outputs\[16\] * 100
+let steps_pct = (outputs\[1,31\] - outputs\[0,30\]) / 1.2 * 100
+let step_min_pct = vecmin(steps_pct)
+let step_max_pct = vecmax(steps_pct)
+let code16_error_pct = (outputs\[16\] - 1.2) / 1.2 * 100
+print range_down_pct range_up_pct step_min_pct step_max_pct code16_error_pct
+
+* Trim at test: the output at code 16 and the step from the two ends, then
+* the nearest code and its two neighbours
+option temp=$test_temp
+alter vsupply dc = $test_supply
+let supply = $test_supply
+foreach code_at_test 0 31 16
+  let code = \$code_at_test
+[code_lines]
+  op
+  let tried\[floor(code / 15)\] = v(vout)
+end
+let test_step = (tried\[2\] - tried\[0\]) / 31
+if test_step <= 0
+  echo \"the trim does not raise the output from code 0 to code 31\"
+  quit 1
+end
+let guess = 16 + floor((1.2 - tried\[1\]) / test_step + 0.5)
+let guess = max(1, min(30, guess))
+let candidate = guess - 1
+while candidate <= guess + 1
+  let code = candidate
+[code_lines]
+  op
+  if abs(v(vout) - 1.2) < best_error
+    let best_error = abs(v(vout) - 1.2)
+    let best_code = candidate
+  end
+  let candidate = candidate + 1
+end
+let trim_code = best_code
+let test_error_pct = best_error / 1.2 * 100
+print trim_code test_error_pct
+
+* Trimmed error over load at the corner's own supply and temperature
+option temp=$temp
+alter vsupply dc = $vdd
+let supply = $vdd
+let code = best_code
+[code_lines]
+dc iload 100u 10m 50u
+let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
+let trimmed_error_pct = vecmax(trimmed)
+print trimmed_error_pct
+.endc"]
+
+# Figures
+set range_down [need $values range_down_pct trim]
+set range_up   [need $values range_up_pct trim]
+puts [format "range_down_pct = %.4g" $range_down]
+puts [format "range_up_pct = %.4g" $range_up]
+puts [format "range_pct = %.4g" [expr {min($range_down, $range_up)}]]
+foreach name {step_min_pct step_max_pct code16_error_pct trim_code test_error_pct trimmed_error_pct} {
+    puts [format "%s = %.4g" $name [need $values $name trim]]
+}

@@ -1,0 +1,69 @@
+* ---------------------------------------------------------------------------
+* function_trim_readback.spice  Trim code 0 between the loads, three SDO slips
+* ---------------------------------------------------------------------------
+
+*> bench   function
+*> expect  trim_fall_pct    2.994  1%
+*> expect  sdo_wrong_bits   3      0
+*> expect  error_pct        0.6160 1%
+
+* Hand calculation
+*   The EA is a gain of 1000 from VREF - VFB to VG, and the pass cell puts
+*   VG on the core's VOUT, so VOUT = 600 / (1 + 1000 k) with k = VFB / VOUT.
+*   Code 16          k = 30k / 60k = 0.5             VOUT = 1.197605 V
+*   Code 0           TRIM4 low puts 470k across the upper 30k,
+*                    k = 30k / (30k + 28.2k) = 0.515464,  VOUT = 1.161746 V
+*   The 0.5 Ohm strap drops both by the same ratio at 1 mA, so
+*   fall             (1.197605 - 1.161746) / 1.197605              = 2.994%
+*   Code 16 windows, with the strap at VOUT:
+*   1 mA             1.197605 x 1200 / 1200.5 = 1.197106 V          = 0.241%
+*   10 mA            (1.197605 - 0.5 x 9 mA) / (1 + 0.5 / 1200)
+*                    = 1.192608 V                                   = 0.616%
+*   100 uA           1.197605 - 0.5 x (1.1976 - 1.08) / 1200
+*                    = 1.197556 V                                   = 0.204%
+*   worst            10 mA window                                   = 0.616%
+* A bench that took the code-0 window into the error would read 3.2%.
+* SDO is high until 20.1 us and from 30.25 us on. The bench samples it
+* 10 ns before the shifting edges at 20.05 + 0.1 k us and 30.05 + 0.1 k us,
+* expecting 100000 then 000000: it reads 100000 000111, three bits wrong.
+* Sampled 10 ns after each edge, the 30.25 us edge would read high too and
+* give four.
+
+.subckt yelcap_bias VIN VSS VBP VBN
+Rbp  VBP  VSS  1meg
+Rbn  VBN  VSS  1meg
+.ends yelcap_bias
+
+.subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
+Eamp  VG  VSS  VREF  VFB  1000
+.ends yelcap_ea
+
+.subckt yelcap_pass VIN VG VOUT VSS
+Eset  VOUT  VSS  VG  VSS  1
+.ends yelcap_pass
+
+* Second segment, held off
+.subckt yelcap_segment VIN VG VOUT VSS RANGE
+Roff  VG  VIN  1g
+.ends yelcap_segment
+
+* Code 0 (TRIM4 low) closes a switch that puts 470k across the upper half
+.subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+Rtop  VOUT  VFB  30k
+Rbot  VFB   VSS  30k
+Rx    VOUT  x    470k
+Scode x     VFB  VSS  TRIM4  low_code
+.model low_code sw vt=-0.9 vh=0 ron=1m roff=1e15
+.ends yelcap_div
+
+* Register that loads code 0 at the first latch and code 16 at the second,
+* with SDO as described above
+.subckt yelcap_ctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
+Vtrim4  TRIM4  VSS  pwl(0 1.8 20.702u 1.8 20.704u 0 30.702u 0 30.704u 1.8)
+Vsdo    SDO    VSS  pwl(0 1.8 20.1u 1.8 20.102u 0 30.25u 0 30.252u 1.8)
+Rtrim0  TRIM0  VSS  1k
+Rtrim1  TRIM1  VSS  1k
+Rtrim2  TRIM2  VSS  1k
+Rtrim3  TRIM3  VSS  1k
+Rrange  RANGE  VSS  1k
+.ends yelcap_ctrl

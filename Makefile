@@ -154,12 +154,14 @@ poles: $(MODEL) netlists layout
 	   done; } > doc/poles.rst
 	@cat doc/poles.rst
 
-# Known-answer tests of the bench measurements, the strap calculation, the
-# pole calculator and the register's netlister, and the register's RTL bench
+# Known-answer tests of the bench measurements, the trim bench, the strap
+# calculation, the pole calculator and the register's netlister, and the
+# register's RTL bench
 check:
 	tclsh tests/measures.tcl
 	tclsh tests/straps.test
 	tclsh tests/poles.test
+	tclsh tests/trim.test
 	tclsh tests/netlist.test
 	@mkdir -p build/ctrl
 	iverilog -g2012 -Wall -Wno-timescale -o build/ctrl/yelcap_ctrl_tb.vvp rtl/yelcap_ctrl.sv tests/yelcap_ctrl_tb.sv

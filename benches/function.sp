@@ -52,9 +52,9 @@ Vload  load_end 0 pwl(0 0 60u 0 61u 1.08)
 Istep  vout 0 pwl(0 0 40u 0 41u 9m 60u 9m 61u 0)
 
 .control
-* Steps of up to 10 ns between edges; the sources' corners still force
+* Steps of up to 4 ns between edges; the sources' corners still force
 * short steps at every edge of the register's pins.
-tran 2n 80u 0 10n
+tran 2n 80u 0 4n
 
 * Worst error of the settled windows at code 16: after reset, then at
 * 1 mA, 10 mA and 100 uA once the nominal word is loaded again

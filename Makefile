@@ -85,17 +85,20 @@ sim: netlists
 	@cat build/sim/spec/table.md
 
 # Transient benches at the crossings, outside CI. The configuration is the
-# crossings one with the three transient benches added.
+# crossings one with the register and the three transient benches added.
 CROSSINGS := $(shell awk '/^\[\[corner\]\]/ { corner = 1; next } \
                 corner && /^name/ { gsub(/.*= *"|"/, ""); print; corner = 0 }' \
                 signoff/yelcap_crossings.toml | paste -sd, -)
 
-crossings: netlists layout
+crossings: netlists layout ctrl
 	@mkdir -p build/crossings
-	{ cat signoff/yelcap_crossings.toml; \
+	{ sed 's/"yelcap_div"\]/"yelcap_div", "yelcap_ctrl"]/' signoff/yelcap_crossings.toml; \
+	  printf '\n[[cell]]\nname = "yelcap_ctrl"\nschematic = "build/ctrl/yelcap_ctrl.spice"\n'; \
+	  printf '\n[spice]\ninclude = ["$(CTRL_CELLS)"]\n'; \
 	  for bench in function loadstep startup; do \
 	    printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; \
 	  done; } > build/crossings/transient.toml
+	signoff validate build/crossings/transient.toml
 	signoff sim build/crossings/transient.toml function loadstep --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings/steps > build/crossings/steps.log 2>&1; \
 	  status=$$?; cat build/crossings/steps.log; exit $$status

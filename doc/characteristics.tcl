@@ -99,7 +99,7 @@ foreach spec $specs {
     if {[dict exists $spec min]} { lappend limit ">= [dict get $spec min]" }
     if {[dict exists $spec max]} { lappend limit "<= [dict get $spec max]" }
     set about [dict get $spec about]
-    if {[dict exists $spec stretch]} {
+    if {[dict exists $spec stretch] && ![string match "*(stretch)*" $about]} {
         append about " (stretch)"
     }
     set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
@@ -139,6 +139,12 @@ foreach spec $specs {
                     lappend words "$amount [string map {u uA m mA} $prefix] load"
                 } elseif {[regexp {^temp=(-?[0-9.]+)$} $setting -> degrees]} {
                     lappend words "$degrees C"
+                } elseif {[regexp {^iload=0(\.0)?$} $setting]} {
+                    lappend words "no load"
+                } elseif {$setting eq "range=1"} {
+                    lappend words "high range"
+                } elseif {[regexp {^code=([0-9]+)(\.0)?$} $setting -> code]} {
+                    lappend words "code $code"
                 } else {
                     lappend words $setting
                 }

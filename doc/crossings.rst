@@ -72,7 +72,11 @@ their wiring capacitance, and the schematic bias generator and divider.
 
 CI runs the regulation, loop, nulling and bias benches at the eight crossings
 with the specification's limits (`signoff run signoff/yelcap_crossings.toml`).
-The run of 2026-12-25 on this design ended in SIGNOFF PASS, in 54 s:
+The run of 2026-12-25 on commit dc6aff9, whose cells and benches commit
+5f2a8f6 recorded, ended in SIGNOFF PASS, in 54 s. That design had no trim,
+no second segment, no standing load and no strap allowance in the benches
+other than dropout; every landing since reruns these rows in CI, and the
+README gives the latest verdict.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +115,9 @@ The run of 2026-12-25 on this design ended in SIGNOFF PASS, in 54 s:
 
 `make crossings` runs the function, loadstep and startup benches once at the
 same eight crossings (`signoff sim`, no mismatch). It is kept out of CI for
-time. The run of 2026-12-25 on this design gave:
+time. The run of 2026-12-25 on commit dc6aff9, the same design as above,
+gave the figures below. It has not been rerun since the trim, the load range
+and the standing load were added.
 
 .. list-table::
    :header-rows: 1

@@ -151,8 +151,8 @@ A second reading of the plan, covering the design as built, the crossings,
 the second loop probe, the layout, the model, the calculator and the datasheet,
 gave the findings R13 to R22. The reviewer read the files and worked by hand
 calculation and a small numerical model, and simulated no circuit. The model,
-the calculator and the datasheet are not built yet, so the findings on them
-are answered in the plan only and stand in the open items.
+the calculator and the datasheet were built afterwards, and each finding on
+them is answered by the part named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +300,172 @@ Each has the row, test or run that covers it.
      - The dropout bench saw no strap resistance.
      - 0.5 Ohm in series at VIN and at VOUT, the strap allowance.
      - row dropout; measure case dropout_resistor
+
+5. Third review: trim, load range and register
+==============================================
+
+The plan for the trimmed output, the programmable load range and the register
+that sets them was read by one reviewer who had no part in it, with hand
+calculation and a small two-node model of the loop, and no circuit simulated.
+The findings R23 to R31 are answered below. Figures come from `signoff sim`
+runs of the benches named, on the extracted yelcap_ea and yelcap_pass with
+the schematic bias generator, divider and second segment, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Scaling the bias by cutting Rs raises the EA's currents 4 to 6 times,
+       collapses the VG window and takes the high range's Iq past 200 uA.
+     - serious
+     - The generator is untouched and the EA's currents are kept (a factor
+       k of 1), so no current density moves. The high range doubles only the
+       pass device, through yelcap_segment.
+     - rows high_vg_margin, high_vg_headroom, high_output_error at the five
+       corners and high_iq at tt
+   * - R24
+     - A high range of three times moves every pole: the unity-gain
+       frequency rises, the Rz C1 pole falls toward it, and the no-load
+       margin falls to 16 to 22 deg.
+     - serious
+     - The high range is 200 uA to 20 mA with the pass device doubled and
+       Cc, Rz and gm1 kept, so the unity-gain frequency and the zero do not
+       move; the Rz C1 pole falls with the doubled gate. No-load and 10 uA
+       rows run in both ranges.
+     - rows high_phase_margin (both probes, 200 uA, 2 mA, 20 mA),
+       high_phase_margin_light, phase_margin_light, high_undershoot, at the
+       five corners; high_phase_margin_mismatch at 200 uA
+   * - R25
+     - The modes' benches, grown as first planned, took CI to 40 minutes or
+       more.
+     - serious
+     - The whole-IP function bench stays at 80 us with two register loads;
+       codes 0 and 31 are judged by the trim bench; the high range's
+       mismatch runs only the error and the 200 uA margin; the crossings of
+       the new rows stay outside CI. .ci/run prints its total time and the
+       tools' CPU time.
+     - the CI log of each landing
+   * - R26
+     - The VFB pole left out the divider's own Thevenin resistance, so a
+       5 kOhm, 0.3 pF mux halved it.
+     - minor
+     - A tree of 62 nfet_01v8_lvt switches 2 um wide and a 0.66 pF MIM from
+       VOUT to the top of the section, which keeps the pole at 160 MHz at
+       slow_cold against 67 MHz untrimmed (failure note 14).
+     - row phase_margin_code_ends (VFB break, codes 0 and 31, slow_cold and
+       fast_cold)
+   * - R27
+     - Reset cleared the shift register only, so a latch with no shift
+       after reset loaded code 0.
+     - minor
+     - RST_N sets the shift and the shadow register to TRIM = 16, RANGE = 0.
+     - the RTL bench tests/yelcap_ctrl_tb.sv in `make test` (latch with no
+       shift after reset); the locked logic bench, open
+   * - R28
+     - SDO changed on the edge that the next register of a chain samples.
+     - minor
+     - SDO comes from a flip-flop on the falling edge of SCK, reset to the
+       reset word's first bit.
+     - the RTL bench, which chains two registers with SCK 25 ns early and
+       late; the function bench reads SDO back at transistor level; the
+       flow's slack rows, open
+   * - R29
+     - The cells' Liberty stops at 1.95 V and 100 C.
+     - minor
+     - The register's function at 1.98 V and 105 C is shown at transistor
+       level.
+     - rows function_readback and function_trim_fall at fast_cold and
+       fast_hot
+   * - R30
+     - The flow bench would judge its own netlist, not the one simulated.
+     - minor
+     - Until the flow exists the function bench simulates the synthesised
+       netlist that make builds; the flow bench is to print whether its
+       routed netlist equals it.
+     - the flow rows, open in signoff/pending
+   * - R31
+     - With 31 fine units code 16 sits half a step off the ratio of 2.
+     - minor
+     - Exactly 32 fine units, code 16 on the centre tap.
+     - trim bench: code 16 within 2.3 uV of the untrimmed divider at tt
+       (schematic); rows trim_range, trim_step_least and trim_step_most
+
+6. Review of the signed-off design
+==================================
+
+The design that met every row of the specification was read as at a design
+review, and no circuit was simulated for it. The findings R32 to R38 are
+answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - With no load the loop's margin was never judged; at fast_hot p2
+       falls under the unity-gain frequency.
+     - serious
+     - Measured first: 32.9 deg at tt and 30.8 deg at fast_hot with no load.
+       The divider carries a standing load of 33 uA at tt, so the pass device
+       carries about 53 uA with no load; Iq is 113.8 uA at tt (failure
+       note 12).
+     - rows phase_margin_light and high_phase_margin_light at the five
+       corners; the datasheet's minimum load
+   * - R33
+     - The calculator called its expressions in range at 10 mA, where p2 lay
+       far above the Rz C1 pole and the boost's corner.
+     - serious
+     - The calculator takes the boost's corner as an input (fboost, 0 for
+       none) and reports the expressions out of range where p2 or the zero
+       lies above a third of the Rz C1 pole or above the boost's corner.
+       doc/poles.rst was regenerated: out of range at all three loads.
+     - tests third-pole and boost-corner in tests/poles.test
+   * - R34
+     - The EA block row was biased by ideal 2.4 uA sources.
+     - minor
+     - The EA block bench takes its bias from the generator's schematic
+       netlist as a fixture. The row reads 3.17 MHz at slow_hot, against
+       2.45 MHz with the ideal sources.
+     - row ea_ugf in yelcap_ea.toml
+   * - R35
+     - Only the dropout bench carried the strap allowance.
+     - minor
+     - Every bench that judges VOUT drives the core through 0.5 Ohm at VIN
+       and at VOUT (the regulator wrapper in benches/rail.inc): function,
+       regulation, loadstep, psrr, startup, quiescent, dropout, trim and
+       range_change. The settled error at 10 mA now carries 0.42% of strap
+       drop.
+     - rows function, output_error, undershoot, psrr_10k, startup_settle;
+       the measure cases, whose answers include the strap
+   * - R36
+     - The VG margin was judged at the nominal corners only.
+     - minor
+     - A project row with the 50 samples at slow_cold.
+     - row vg_margin_mismatch
+   * - R37
+     - Three sizing notes were wrong: Cc's, Rz's and the bias mirror's area.
+     - minor
+     - Corrected in yelcap_pass.sch (Cc kept under the first estimate by the
+       slow_hot UGF and the boost's Miller capacitance; zero 2.5 to 2.8 times
+       the UGF) and yelcap_bias.sch (64 um2).
+     - the schematics
+   * - R38
+     - Stale documents, a crossings note with no commit, no CI time in the
+       log, and "(stretch)" printed twice.
+     - minor
+     - Section 3 above corrected; the crossings note names the commit of
+       its run; .ci/run prints its total and CPU time; the characteristics
+       generator appends "(stretch)" only where the row's words lack it.
+     - the documents and the CI log

@@ -127,3 +127,48 @@ or 56 kOhm with the fitted Cb alone. The slow rise is the boost path's own pole,
 through the folding node and the PMOS mirror. The model now carries a lag
 of its own in the boost path, fitted with gmb and the high-pass: 5.8 MHz,
 56 uS and 27 ns at tt, with the fit within 3.4% of the peak.
+
+12. Loop margin with no load
+============================
+
+With no load the pass device carried only the divider's 20 uA. Its gm2, and
+with it the output pole gm2/CL, fell below the unity-gain frequency, and the
+loop bench read 32.9 deg at tt and 30.8 deg at fast_hot with no load, and
+41.7 and 37.0 deg at 10 uA (`signoff sim` of the loop bench, extracted EA and
+pass cell). The margin rose with the standing current, to 50.7 deg at
+fast_hot with 40 uA of load and 60.1 deg with 70 uA. The divider now carries a
+standing load of five coarse units in series (about 36 kOhm, 33 uA at tt), so
+the pass device carries about 53 uA with no load. The quiescent current at tt
+is 113.8 uA, under the specification's 120 uA. The margin with no load is now
+57.3 deg at tt and 51.1 deg at fast_hot, and 49.0 deg at fast_hot in the high
+range (loop bench, the same cells, first attempt). The resistor's current is
+highest at the low resistor corner, which is also where the fast corners put
+the unity-gain frequency highest.
+
+13. Register read back wrong at a 10 ns step
+============================================
+
+The whole-IP function bench first ran with steps of up to 10 ns between the
+register's edges, to keep its run near 100 s. At fast_hot SDO read back
+100000001000 instead of 100000000000: the SDO flip-flop took a 1 at one
+falling edge of SCK and a 0 again at the next. The kit's cell netlists carry
+no junction areas, so some inner nodes of the flip-flops have almost no
+capacitance, and at long steps they flip between time points. The bench now
+puts 1 fF on every node (ngspice's cshunt) and steps at most 4 ns. At all
+five corners the word then reads back right and the output falls 2.97 to
+3.00% at code 0 (function bench, `signoff sim`, 200 s a corner). At 5 ns the
+word was right at fast_hot too; 10 ns is the step that failed.
+
+14. Tap tree on the trim section
+================================
+
+In the first trimmed divider every switch of the tap tree hung on the fine
+section, and with the tap routes they put about 0.5 pF there. The VFB pole
+fell to 16 MHz at slow_cold, below the untrimmed divider's 67 MHz, and a
+tree of wider switches only added capacitance. A 0.66 pF MIM from VOUT to the
+top of the section now carries the divider's high frequencies past the
+string, which puts the VFB pole at 160 MHz at slow_cold. The margin at
+100 uA and tt is 77.9 deg with it, 72.7 deg without it and 76.7 deg with the
+untrimmed divider (loop bench on the schematic cells, before the standing
+load of note 12). The model's divider carries the MIM as a capacitor from
+VOUT to VFB, fitted from the divider's transfer at 1 MHz.

@@ -80,12 +80,13 @@ plots: netlists
 	done
 
 # Every bench at the typical corner, without mismatch
-sim: netlists
+sim: netlists ctrl model
 	signoff sim signoff/yelcap.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
-# Transient benches at the crossings, outside CI. The configuration is the
-# crossings one with the register and the three transient benches added.
+# Transient benches at the crossings, then the loop with no load and at
+# 10 uA in both ranges, outside CI. The configuration is the crossings one
+# with the register and the three transient benches added.
 CROSSINGS := $(shell awk '/^\[\[corner\]\]/ { corner = 1; next } \
                 corner && /^name/ { gsub(/.*= *"|"/, ""); print; corner = 0 }' \
                 signoff/yelcap_crossings.toml | paste -sd, -)
@@ -105,6 +106,9 @@ crossings: netlists layout ctrl
 	signoff sim build/crossings/transient.toml startup --corner $(CROSSINGS) --at iload=100u,10m \
 	  -j $(JOBS) --out build/crossings/startup > build/crossings/startup.log 2>&1; \
 	  status=$$?; cat build/crossings/startup.log; exit $$status
+	signoff sim build/crossings/transient.toml loop --corner $(CROSSINGS) --at iload=0,10u --at range=0,1 \
+	  -j $(JOBS) --out build/crossings/light > build/crossings/light.log 2>&1; \
+	  status=$$?; cat build/crossings/light.log; exit $$status
 
 # Datasheet curves, outside CI. doc/curves.gp makes doc/yelcap_load_regulation.png,
 # _line_regulation, _psrr, _startup and _loadstep from the curve files that the

@@ -23,7 +23,8 @@ Xdec  vout 0 core_decap
 Iload vout 0 {10m * (1 + range)}
 
 .control
-dc vsupply 1.9 1.0 -1m
+* 2 mV steps; both measures interpolate between points
+dc vsupply 1.9 1.0 -2m
 
 * Dropout is the pin voltage less the output where the output has fallen
 * 2% below its value at 1.8 V.

@@ -531,9 +531,16 @@ foreach view {transistors model} {
         set ugf($view,$load) [need $loop ugf_mhz ${view}_loop_$load]
     }
 
+    # A rail that the psrr deck finds out of regulation gives no rejection
+    # figure. The bench then prints none either, so the rejection row fails
+    # for want of a value, while the load step's figures still stand.
     set supply [simulate ${view}_psrr $view [bench_body psrr]]
     foreach frequency {10k 100k} {
-        set psrr($view,$frequency) [need $supply psrr_${frequency}_db ${view}_psrr]
+        if {[dict exists $supply psrr_${frequency}_db]} {
+            set psrr($view,$frequency) [dict get $supply psrr_${frequency}_db]
+        } else {
+            puts "note: ${view}_psrr printed no psrr_${frequency}_db, see [file join $dir ${view}_psrr deck.log]"
+        }
     }
 }
 
@@ -550,7 +557,12 @@ foreach load $loads {
     puts [format "ugf_%s_transistors_mhz = %.4g" $load $ugf(transistors,$load)]
 }
 foreach frequency {10k 100k} {
-    puts [format "psrr_%s_db = %.4g" $frequency $psrr(model,$frequency)]
-    puts [format "psrr_%s_transistors_db = %.4g" $frequency $psrr(transistors,$frequency)]
+    foreach view {model transistors} suffix {"" _transistors} {
+        if {[info exists psrr($view,$frequency)]} {
+            puts [format "psrr_%s%s_db = %.4g" $frequency $suffix $psrr($view,$frequency)]
+        }
+    }
 }
-puts [format "psrr_10k_error_db = %.4g" [expr {abs($psrr(model,10k) - $psrr(transistors,10k))}]]
+if {[info exists psrr(model,10k)] && [info exists psrr(transistors,10k)]} {
+    puts [format "psrr_10k_error_db = %.4g" [expr {abs($psrr(model,10k) - $psrr(transistors,10k))}]]
+}

@@ -11,6 +11,10 @@ Yelcap regulation bench
 .param range=0
 .csparam load_scale={1 + range}
 
+* The kit's mismatch switch, set in the mismatch samples, which skip the
+* line sweeps: those write the datasheet's curve and judge nothing.
+.csparam mismatch_run={MC_MM_SWITCH}
+
 * Supply and reference
 Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
@@ -26,9 +30,11 @@ Iload vout 0 100u
 set wr_singlescale
 set wr_vecnames
 
+* 41 points: the error peaks at an end of the range, and the margins are
+* read at the ends
 let load_low  = 100u * load_scale
 let load_high = 10m * load_scale
-let load_step = 50u * load_scale
+let load_step = (load_high - load_low) / 40
 dc iload $&load_low $&load_high $&load_step
 wrdata regulation_load.dat v(vout)
 
@@ -56,14 +62,16 @@ print error_noload_pct
 
 * Line regulation at full and lightest load. It runs after the last figure,
 * since it leaves iload altered.
-alter iload dc = $&load_high
-dc vsupply 1.62 1.98 40m
-set sweep_high = $curplot
-alter iload dc = $&load_low
-dc vsupply 1.62 1.98 40m
-let vout_10m  = {$sweep_high}.v(vout)
-let vout_100u = v(vout)
-wrdata regulation_line.dat vout_10m vout_100u
+if mismatch_run = 0
+  alter iload dc = $&load_high
+  dc vsupply 1.62 1.98 40m
+  set sweep_high = $curplot
+  alter iload dc = $&load_low
+  dc vsupply 1.62 1.98 40m
+  let vout_10m  = {$sweep_high}.v(vout)
+  let vout_100u = v(vout)
+  wrdata regulation_line.dat vout_10m vout_100u
+end
 .endc
 
 .end

@@ -87,6 +87,7 @@ let guess = 16
 let candidate = 0
 let best_code = -1
 let best_error = 1
+let trim_target = 1.2
 
 * Every code at the corner, 1 mA
 while index < 32
@@ -107,7 +108,11 @@ let code16_error_pct = (outputs\[16\] - 1.2) / 1.2 * 100
 print range_down_pct range_up_pct step_min_pct step_max_pct code16_error_pct
 
 * Trim at test: the output at code 16 and the step from the two ends, then
-* the nearest code and its two neighbours
+* the code nearest the target and its two neighbours. The target is 1.2 V
+* plus what the 0.5 Ohm strap allowance drops from the middle of the load
+* range (5.05 mA) to the test load, so the trimmed output straddles 1.2 V
+* over the range instead of sitting above it.
+let trim_target = 1.2 + 0.5 * (5.05m - $test_load)
 option temp=$test_temp
 alter vsupply dc = $test_supply
 let supply = $test_supply
@@ -122,22 +127,24 @@ if test_step <= 0
   echo \"the trim does not raise the output from code 0 to code 31\"
   quit 1
 end
-let guess = 16 + floor((1.2 - tried\[1\]) / test_step + 0.5)
+let guess = 16 + floor((trim_target - tried\[1\]) / test_step + 0.5)
 let guess = max(1, min(30, guess))
 let candidate = guess - 1
 while candidate <= guess + 1
   let code = candidate
 [code_lines]
   op
-  if abs(v(vout) - 1.2) < best_error
-    let best_error = abs(v(vout) - 1.2)
+  if abs(v(vout) - trim_target) < best_error
+    let best_error = abs(v(vout) - trim_target)
     let best_code = candidate
   end
   let candidate = candidate + 1
 end
 let trim_code = best_code
 let test_error_pct = best_error / 1.2 * 100
-print trim_code test_error_pct
+print trim_code
+print trim_target
+print test_error_pct
 
 * Trimmed error over load at the corner's own supply and temperature
 option temp=$temp
@@ -145,7 +152,7 @@ alter vsupply dc = $vdd
 let supply = $vdd
 let code = best_code
 [code_lines]
-dc iload 100u 10m 50u
+dc iload 100u 10m 247.5u
 let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
 let trimmed_error_pct = vecmax(trimmed)
 print trimmed_error_pct
@@ -160,3 +167,4 @@ puts [format "range_pct = %.4g" [expr {min($range_down, $range_up)}]]
 foreach name {step_min_pct step_max_pct code16_error_pct trim_code test_error_pct trimmed_error_pct} {
     puts [format "%s = %.4g" $name [need $values $name trim]]
 }
+puts [format "target_v = %.6g" [need $values trim_target trim]]

@@ -38,10 +38,11 @@ and a res_high_po 2:1 divider closes the loop.
   extracted netlists, a Verilog-A model fitted at each corner, and a pole
   calculator
 
-3. Pins
-=======
+3. Pins and register
+====================
 
-The top level, spice/yelcap.spice, has four pins.
+The top level, spice/yelcap.spice, has nine pins. The register's pins swing
+between VSS and VIN.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,8 @@ The top level, spice/yelcap.spice, has four pins.
      - Function
    * - VIN
      - supply
-     - Input, 1.62 to 1.98 V. The pass device's source and the EA's supply.
+     - Input, 1.62 to 1.98 V. The pass device's source, the EA's supply and
+       the register's supply.
    * - VOUT
      - output
      - Regulated 1.2 V rail. Needs the 100 pF MIM decoupling beside it.
@@ -62,25 +64,68 @@ The top level, spice/yelcap.spice, has four pins.
    * - VSS
      - ground
      - Ground and substrate.
+   * - RST_N
+     - input
+     - Asynchronous reset, active low. Sets TRIM = 16 and RANGE = 0.
+   * - SCK
+     - input
+     - Serial clock, up to 10 MHz. Data are taken on its rising edge.
+   * - SDI
+     - input
+     - Serial data, most significant bit first.
+   * - LE
+     - input
+     - Latch enable. A rising SCK edge with LE high copies the shift
+       register into the register that drives the analog blocks.
+   * - SDO
+     - output
+     - Serial data out for a chain, launched on the falling edge of SCK.
+
+The register holds six bits. A word is loaded with six rising SCK edges
+with LE low, most significant bit first, and then latched by one rising
+edge with LE high, so the analog blocks see only whole words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 12 62
+
+   * - Bits
+     - Name
+     - Reset
+     - Function
+   * - 5:1
+     - TRIM[4:0]
+     - 10000
+     - Divider tap, 32 codes of about 0.19% each. Code 16 is the untrimmed
+       ratio of 2, code 0 the lowest output and code 31 the highest.
+   * - 0
+     - RANGE
+     - 0
+     - 0 for the standard range (100 uA to 10 mA), 1 for the high range
+       (200 uA to 20 mA), which joins the second pass segment.
 
 4. Block diagram
 ================
 
-The four leaf cells connect as follows.
+The analog leaves form yelcap_core, which takes the trim code and the range
+as static levels, and the register sets them.
 
 ::
 
-          VIN ─────────┬──────────────┬───────────────────┐
-                       │              │                   │
-                 ┌─────┴─────┐  ┌─────┴──────┐     ┌──────┴──────┐
-                 │ yelcap_   │VBP│ yelcap_ea │ VG  │ yelcap_pass │
-                 │ bias      ├──►│ folded    ├────►│ pfet_01v8   │
-                 │ beta-mult.│VBN│ cascode,  │     │ array       ├──┬── VOUT ── core
-                 │ + start-up├──►│ boost     │◄─┬──┤ Cc + Rz     │  │   (100 pF MIM,
-                 └─────┬─────┘  └──┬──────┬──┘  │  └──────┬──────┘  │    100u..10mA)
-                       │      VREF─┘  VFB │     └─────────┼─────────┤
-                       │                  └──────── yelcap_div ◄────┘
-          VSS ─────────┴──────────────────────────────────┴──────────
+   RST_N SCK SDI LE ──► yelcap_ctrl ──► SDO
+                            │ TRIM[4:0]          RANGE
+                            │                      │
+          VIN ─────────┬────┼─────────┬────────────┼────────┐
+                 ┌─────┴─────┐  ┌─────┴──────┐   ┌─┴────────┴─────┐
+                 │ yelcap_   │VBP│ yelcap_ea │VG │ yelcap_pass    │
+                 │ bias      ├──►│ folded    ├──►│ 720 um, Cc, Rz ├──┬── VOUT ── core
+                 │ beta-mult.│VBN│ cascode,  │   │ yelcap_segment │  │   (100 pF MIM)
+                 │ + start-up├──►│ boost     │   │ 720 um, switch │  │
+                 └─────┬─────┘  └──┬─────┬───┘   └───────┬────────┘  │
+                       │      VREF─┘  VFB│               │           │
+                       │                 └─── yelcap_div ◄───────────┤
+                       │                      tap mux ◄── TRIM[4:0]   │
+          VSS ─────────┴─────────────────────────────────┴───────────┘
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +147,22 @@ The four leaf cells connect as follows.
      - VIN VG VOUT VSS
      - pfet_01v8 pass device of 720 um at L = 0.18 um in 72 fingers, Cc as
        five cap_mim_m3_1 units, Rz in res_high_po. Drawn, 116.14 x 57.20 um.
+   * - yelcap_segment
+     - VIN VG VOUT VSS RANGE
+     - Second pass device, a copy of the first, joined to VG by a
+       transmission gate and held off by a weak pull-up to VIN. The switch
+       gates move over about 1 us, so a range change reaches the loop as a
+       slow step. Schematic only.
    * - yelcap_div
-     - VOUT VFB VSS
-     - res_high_po 2:1 divider, 60 kOhm in all, with dummies. Schematic only.
+     - VIN VOUT VFB VSS TRIM0 to TRIM4
+     - res_high_po 2:1 string of 60 kOhm with a fine section of 32 equal
+       units across its middle, a binary tree of 62 lvt switches from the
+       taps to VFB, a 0.66 pF MIM from VOUT to the section, and a standing
+       load of about 36 kOhm. Schematic only.
+   * - yelcap_ctrl
+     - VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE
+     - SystemVerilog register (rtl/yelcap_ctrl.sv) synthesised by Yosys
+       onto 26 sky130_fd_sc_hd cells, simulated on the kit's cell netlists.
 
 5. Electrical characteristics
 =============================

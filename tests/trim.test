@@ -69,12 +69,15 @@ proc output {code supply temp load offset tempco} {
           - 0.5 * $load}
 }
 
-# Best code at test: the nearest to 1.2 V at 27 C, 1.8 V and 1 mA
+# Best code at test: the nearest at 27 C, 1.8 V and 1 mA to the target,
+# 1.2 V plus the strap's drop from 5.05 mA to 1 mA
+set target [expr {1.2 + 0.5 * (5.05e-3 - 1e-3)}]
 proc best_code {offset tempco} {
+    global target
     set best 0
     for {set code 0} {$code < 32} {incr code} {
-        if {abs([output $code 1.8 27 1e-3 $offset $tempco] - 1.2)
-            < abs([output $best 1.8 27 1e-3 $offset $tempco] - 1.2)} {
+        if {abs([output $code 1.8 27 1e-3 $offset $tempco] - $target)
+            < abs([output $best 1.8 27 1e-3 $offset $tempco] - $target)} {
             set best $code
         }
     }
@@ -85,16 +88,17 @@ proc best_code {offset tempco} {
 # Known answers
 # ---------------------------------------------------------------------------
 
-# offset -1.1%: at 27 C and 1.8 V code 16 reads 1.18630 V and the step is
-# 2.28 mV, so the guess is code 22 (1.19997 V at 1 mA). At 85 C with
-# +1e-4 /C and 1.62 V the output is 0.4% higher than at test; the error is
-# worst at 100 uA, where the strap drops least.
+# offset -1.1%: at 27 C and 1.8 V code 16 reads 1.18630 V, the step is
+# 2.28 mV and the target 1.202025 V, so the trim takes code 23 (1.20226 V
+# at 1 mA). At 85 C with +1e-4 /C and 1.62 V the output is 0.4% higher than
+# at test; the error is worst at 100 uA (0.626%), where the strap drops
+# least, against 0.213% at 10 mA.
 set high [run_bench high -0.011 1e-4]
 set high_values [figures [lindex $high 1]]
 
 test high-runs {the bench runs and prints every figure} -body {
     list [lindex $high 0] [lsort [dict keys $high_values]]
-} -result {0 {code16_error_pct range_down_pct range_pct range_up_pct step_max_pct step_min_pct test_error_pct trim_code trimmed_error_pct}}
+} -result {0 {code16_error_pct range_down_pct range_pct range_up_pct step_max_pct step_min_pct target_v test_error_pct trim_code trimmed_error_pct}}
 
 test high-range {range each way at the corner, 1 mA} -body {
     set at16 [output 16 1.62 85 1e-3 -0.011 1e-4]
@@ -112,26 +116,27 @@ test high-steps {the uneven steps are the least and the most} -body {
 
 test high-code {the trim picks the nearest code at test} -body {
     list [dict get $high_values trim_code] [best_code -0.011 1e-4]
-} -result {22 22}
+} -result {23 23}
 
 test high-trimmed {trimmed error, worst at 100 uA} -body {
-    set worst [expr {abs([output 22 1.62 85 100e-6 -0.011 1e-4] - 1.2) / 1.2 * 100}]
-    set other [expr {abs([output 22 1.62 85 10e-3 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    set worst [expr {abs([output 23 1.62 85 100e-6 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 23 1.62 85 10e-3 -0.011 1e-4] - 1.2) / 1.2 * 100}]
     list [expr {$worst > $other}] [near [dict get $high_values trimmed_error_pct] $worst 2e-3]
 } -result {1 1}
 
-# offset +1.5% and -1e-4 /C: the guess is code 8, the output at the corner
-# is low, and the error is worst at 10 mA.
+# offset +1.5% and -1e-4 /C: the trim takes code 9 (1.20154 V at test), the
+# output at the corner is low, and the error is worst at 10 mA (1.007%,
+# against 0.594% at 100 uA).
 set low [run_bench low 0.015 -1e-4]
 set low_values [figures [lindex $low 1]]
 
 test low-code {the trim picks the nearest code at test} -body {
     list [lindex $low 0] [dict get $low_values trim_code] [best_code 0.015 -1e-4]
-} -result {0 8 8}
+} -result {0 9 9}
 
 test low-trimmed {trimmed error, worst at 10 mA} -body {
-    set worst [expr {abs([output 8 1.62 85 10e-3 0.015 -1e-4] - 1.2) / 1.2 * 100}]
-    set other [expr {abs([output 8 1.62 85 100e-6 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    set worst [expr {abs([output 9 1.62 85 10e-3 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 9 1.62 85 100e-6 0.015 -1e-4] - 1.2) / 1.2 * 100}]
     list [expr {$worst > $other}] [near [dict get $low_values trimmed_error_pct] $worst 2e-3]
 } -result {1 1}
 

@@ -172,3 +172,18 @@ string, which puts the VFB pole at 160 MHz at slow_cold. The margin at
 untrimmed divider (loop bench on the schematic cells, before the standing
 load of note 12). The model's divider carries the MIM as a capacitor from
 VOUT to VFB, fitted from the divider's transfer at 1 MHz.
+
+15. Trimmed error in the mismatch samples
+=========================================
+
+The first trim took the code whose output at test (27 C, 1.8 V, 1 mA) lay
+nearest 1.2 V. Over 100 uA to 10 mA the bench's 0.5 Ohm strap allowance at
+VOUT then drops the output by up to 0.375% at 10 mA and lifts it by 0.04% at
+100 uA, so the trimmed output sat above the window's middle. At slow_cold the
+trimmed error reached 0.547% in sample 18, with 7 of the 50 samples over the
+0.5% limit (CI run of the first integration, extracted EA and pass cell).
+The trim now aims the test output at 1.2 V plus the strap's drop from the
+middle of the load range to the test load, 0.5 Ohm x 4.05 mA = 2.0 mV, so
+the trimmed output straddles 1.2 V. The worst of the 50 samples at
+slow_cold is then 0.420% (sample 12), and the nominal slow_cold figure
+0.316% against 0.383% before (trim bench, `signoff sim`, first attempt).

@@ -15,28 +15,49 @@ process. It holds 1.2 V within 3% from a 1.62 to 1.98 V input for loads from
 decoupling at the output. The 0.6 V reference comes from outside the IP.
 
 The loop is a PMOS-input folded-cascode error amplifier (EA) driving a
-pfet_01v8 pass device. It is compensated by pole splitting: a 7.7 pF MIM
+pfet_01v8 pass device. It is compensated by pole splitting: a 7.3 pF MIM
 Miller capacitor across the pass device, in series with a 4.2 kOhm
 res_high_po nulling resistor that sits above 1/gm of the pass device at
 100 uA and 105 C, so the zero stays in the left half plane. A transient boost
 in the EA senses VOUT through a high-pass and pulls the pass gate down on a
 fast droop. A beta-multiplier generator with its own start-up biases the EA,
-and a res_high_po 2:1 divider closes the loop.
+and a res_high_po 2:1 divider closes the loop. The divider also carries a
+standing load, so the loop keeps its margin with no load.
+
+A six-bit serial register sets two modes. The trim moves the divider's tap
+over 32 codes of about 0.19%, about 3% each way, and the high range joins a
+second pass device of the same size for loads from 200 uA to 20 mA. The
+register resets to the untrimmed standard part, code 16 in the standard
+range.
 
 2. Features
 ===========
 
-- 1.2 V from 1.62 to 1.98 V, 100 uA to 10 mA, -40 to 105 C
-- Output error within 1.2% over the five corners and 50 mismatch samples,
-  untrimmed
-- At most 108 mV of undershoot for a 0.1 to 10 mA step in 1 us, on 100 pF
-- Phase margin of at least 67 degrees at 100 uA, 1 mA and 10 mA
-- 42 dB of supply rejection at 10 kHz and 10 mA
-- 81 uA quiescent current at the typical corner
-- Dropout of 162 mV at 10 mA at the slow hot corner
+The figures below are the worst over the five corners, on the extracted EA
+and first pass cell with the schematic bias generator, divider and second
+segment, from the CI run named in section 5.
+
+- 1.2 V from 1.62 to 1.98 V, 100 uA to 10 mA in the standard range and
+  200 uA to 20 mA in the high range, -40 to 105 C
+- Output error within 1.74% untrimmed over the five corners and 50 mismatch
+  samples (2.16% in the high range), with 0.5 Ohm of strap allowance at each
+  pin
+- 5-bit trim of at least 2.96% each way in steps of 0.18 to 0.20%; after a
+  trim at 27 C the error stays within 0.34% at the corners and 0.42% in the
+  mismatch samples
+- At most 96 mV of undershoot for a 0.1 to 10 mA step in 1 us on 100 pF
+  (123 mV for 0.2 to 20 mA in the high range)
+- Phase margin of at least 74.6 degrees at 100 uA, 1 mA and 10 mA, and at
+  least 49 degrees with no load in either range
+- At least 42.2 dB of supply rejection at 10 kHz and full load
+- 114 uA quiescent current at the typical corner
+- Dropout of 162 mV at 10 mA and 174 mV at 20 mA at the slow hot corner
+- Range change under load with at most 45 mV of excursion at 10 mA
+- Serial register with SDO for a chain, reset to the untrimmed standard part
 - Views: xschem schematics, SPICE netlists, Magic layout scripts with
-  extracted netlists, a Verilog-A model fitted at each corner, and a pole
-  calculator
+  extracted netlists for the EA and the first pass cell, SystemVerilog RTL
+  with its gate-level netlist, a Verilog-A model fitted at each corner, and
+  a pole calculator
 
 3. Pins and register
 ====================
@@ -112,20 +133,22 @@ as static levels, and the register sets them.
 
 ::
 
-   RST_N SCK SDI LE ──► yelcap_ctrl ──► SDO
-                            │ TRIM[4:0]          RANGE
-                            │                      │
-          VIN ─────────┬────┼─────────┬────────────┼────────┐
-                 ┌─────┴─────┐  ┌─────┴──────┐   ┌─┴────────┴─────┐
-                 │ yelcap_   │VBP│ yelcap_ea │VG │ yelcap_pass    │
-                 │ bias      ├──►│ folded    ├──►│ 720 um, Cc, Rz ├──┬── VOUT ── core
-                 │ beta-mult.│VBN│ cascode,  │   │ yelcap_segment │  │   (100 pF MIM)
-                 │ + start-up├──►│ boost     │   │ 720 um, switch │  │
-                 └─────┬─────┘  └──┬─────┬───┘   └───────┬────────┘  │
-                       │      VREF─┘  VFB│               │           │
-                       │                 └─── yelcap_div ◄───────────┤
-                       │                      tap mux ◄── TRIM[4:0]   │
-          VSS ─────────┴─────────────────────────────────┴───────────┘
+          VIN ─────────┬──────────────┬──────────────────────┐
+                 ┌─────┴─────┐  ┌─────┴──────┐     ┌─────────┴──────┐
+                 │ yelcap_   │VBP│ yelcap_ea │ VG  │ yelcap_pass    │
+                 │ bias      ├──►│ folded    ├────►│ 720 um, Cc, Rz ├──┬── VOUT ── core
+                 │ beta-mult.│VBN│ cascode,  │     │ yelcap_segment │  │   (100 pF MIM)
+                 │ + start-up├──►│ boost     │◄─┬──┤ 720 um, switch │  │
+                 └─────┬─────┘  └──┬──────┬──┘  │  └───────▲───────┘  │
+                       │      VREF─┘  VFB │     └──────────┼──────────┤
+                       │                  └─── yelcap_div ◄┼──────────┘
+                       │                        ▲          │
+                       │              TRIM[4:0] │          │ RANGE
+                       │                  ┌─────┴──────────┴─┐
+                       │  RST_N SCK SDI ─►│ yelcap_ctrl      ├──► SDO
+                       │             LE ─►│ sky130_fd_sc_hd  │
+                       │                  └────────┬─────────┘
+          VSS ─────────┴───────────────────────────┴────────────────────
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +197,14 @@ The table below lists every row of the sign-off with its minimum, typical
 with the kit's high resistor and capacitor corners at the slow ones and the
 low ones at the fast ones. Every figure simulates the extracted yelcap_ea
 and yelcap_pass with their wiring capacitance, together with the schematic
-bias generator and divider with their estimated wire loads, and the
-benches feed VIN through 0.5 Ohm and VREF through 2 kOhm. The sign-off's
-values file marks these runs "schematic" because two leaves are not drawn.
-The model rows compare the Verilog-A model with the same cells.
+bias generator, second segment and divider with their estimated wire loads,
+and the whole-IP rows add the register's gate-level netlist on the kit's
+cell netlists. The benches feed VIN through 0.5 Ohm and VREF through
+2 kOhm, and put the layout's strap allowance of 0.5 Ohm at the VIN and VOUT
+pins, so the settled error at full load carries 0.42% of strap drop. The
+sign-off's values file marks these runs "schematic" because three leaves are
+not drawn. The model rows compare the Verilog-A model with the same cells.
+Rows marked "high range" run with RANGE = 1 and the loads doubled.
 
 .. include:: characteristics.rst
 
@@ -273,7 +300,11 @@ so every bench runs on the model unchanged.
   following the load current and the triode region in dropout. The gate
   charge is an overlap part plus a channel part that follows the forward
   charge, and Cc is in series with Rz from VG to VOUT.
-- yelcap_div_va: the divider's two resistors and its VFB capacitance.
+- yelcap_div_va: the divider's two resistors, its VFB capacitance, the MIM
+  from VOUT to VFB and the standing load, fitted from the divider's DC
+  current, its admittance at VFB and its transfer from VOUT. The trim and
+  range inputs are not modelled yet: the model is the standard range at
+  code 16.
 
 The model bench (benches/model.tcl, the bench model of signoff/yelcap.toml)
 fits every parameter at each corner from block benches of the extracted EA
@@ -319,23 +350,23 @@ ngspice's wrdata, and prints both with their ratios::
 
    tclsh calc/poles.tcl OP_FILE [AC_FILE]
 
-It says where the expressions are out of range (p2 and the zero within a
-factor of 3, or p1 less than 10 times below p2), and stops with a message
-naming any missing or non-numeric input. ``make poles`` runs the model bench at
-tt and the calculator on its operating points (VG as node 1, VOUT as node 2,
-gm1 referred to VOUT through the divider, Cgd added to Cc) and the
-transistors' loop gain at the VFB break, at the three loads of the phase
-margin row.
+It says where the expressions are out of range: p2 and the zero within a
+factor of 3, p1 less than 10 times below p2, or p2 or the zero above a
+third of the Rz C1 pole or above the boost's corner, which the OP file gives
+as fboost (0 for a loop with no boost). It stops with a message naming any
+missing or non-numeric input. ``make poles`` runs the model bench at tt and
+the calculator on its operating points (VG as node 1, VOUT as node 2, gm1
+referred to VOUT through the divider, Cgd added to Cc, the boost's
+high-pass corner as fboost) and the transistors' loop gain at the VFB break,
+at the three loads of the phase margin row.
 
-The tables below are the calculator's output. At 10 mA, where the
-expressions are in range, the DC gain, p1 and the zero agree with the fit
-within 25%. The fitted second pole, 14.7 MHz, lies far below the
-expression's 92 MHz. The boost's lag (5.8 MHz at tt) lies inside the
-fitting band, and the folding pole (34 MHz) and the Rz C1 pole lie within a
-decade above it and bend its phase, so a two-pole fit lumps them into one. At 1 mA the fit finds p2 and the zero a near doublet,
-and at 100 uA the expressions do, so no ratio is judged there. The phase
-margin rows therefore rest on the broken-loop simulations, not on the
-expressions.
+The tables below are the calculator's output. At all three loads the
+expressions are out of range. At 10 mA and 1 mA the expressions put p2 at 92
+and 21 MHz, above a third of the Rz C1 pole (about 18 MHz) and far above
+the boost's corner (5.8 MHz at tt), where the two-pole picture no longer
+holds: the fit finds p2 at 19 and 11 MHz. At 100 uA p2 and the zero form a
+near doublet. The phase margin rows therefore rest on the broken-loop
+simulations, not on the expressions.
 
 .. include:: poles.rst
 
@@ -356,15 +387,16 @@ Each view is built from source by make.
      - Open in xschem with ``xschem --rcfile xschem/xschemrc``. The kit's
        symbols come from $PDK_ROOT.
    * - SPICE netlist
-     - ``build/xschem/*.spice`` (``make netlists``), spice/yelcap.spice
-     - Include the four cell netlists and the top level after the kit's
+     - ``build/xschem/*.spice`` (``make netlists``), spice/yelcap_core.spice,
+       spice/yelcap.spice
+     - Include the five cell netlists, the register's and the levels above after the kit's
        models. xschem writes the subcircuit lines commented (``**.subckt``), so
        uncomment them to use a netlist in ngspice alone.
    * - Layout
      - layout/yelcap_ea.tcl, layout/yelcap_pass.tcl (``make layout``,
        build/gds/)
      - Magic Tcl scripts that place the kit's devices and write GDS with
-       every port labelled. Bias and divider are not drawn.
+       every port labelled. Bias, second segment and divider are not drawn.
    * - Extracted netlist
      - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and yelcap_pass)
        writes build/extracted/CELL.spice
@@ -377,36 +409,74 @@ Each view is built from source by make.
    * - Pole calculator
      - calc/poles.tcl
      - Section 8.
+   * - Register RTL
+     - rtl/yelcap_ctrl.sv
+     - Synthesisable SystemVerilog, tested by tests/yelcap_ctrl_tb.sv in
+       Icarus.
+   * - Register netlist
+     - build/ctrl/yelcap_ctrl.v and yelcap_ctrl.spice (``make ctrl``)
+     - Yosys's gate-level netlist on sky130_fd_sc_hd (typical Liberty), and
+       the same written as SPICE over the kit's cell netlists with VIN on
+       VPWR and VPB, VSS on VGND and VNB. Not placed and routed yet.
 
 10. Application notes
 =====================
 
 Place the 100 pF of MIM decoupling beside VOUT and keep the strap from the
-pass cell to it and from the supply to VIN each below 0.5 Ohm, the
-allowance that the dropout and load-step benches carry. The pass cell's
-straps are 0.26 Ohm at 105 C.
+pass cells to it and from the supply to VIN each below 0.5 Ohm, the
+allowance that every bench judging VOUT carries. The pass cell's straps are
+0.26 Ohm at 105 C.
 
 Drive VREF from a source of about 2 kOhm or less. The benches use 2 kOhm
 with 2 pF. Offset and noise of the reference pass to VOUT times two.
 
-The specified load range starts at 100 uA. Below it the phase margin falls
-(section 6.3), to 43.3 degrees at 20 uA and 55.7 degrees at 50 uA at
-fast_hot in the model, so a load that can idle lower needs a bleed of about
-50 uA.
+Hold RST_N low while VIN ramps, or load a word before use: the register has
+no power-on reset of its own. After reset the part is the untrimmed
+standard range. To trim, measure VOUT at code 16 with 1 mA of load at 27 C
+and 1.8 V, estimate the step from codes 0 and 31, and take the code nearest
+1.2 V plus 2.0 mV, the strap allowance's drop from the middle of the load
+range to the test load, after trying its two neighbours. The trimmed error
+over 100 uA to 10 mA then stays within 0.5% at every corner and in the 50
+mismatch samples at slow_cold.
+
+The range may be changed under load. The switch joins or releases the
+second segment over about 1 us, and at 10 mA the output moves by at most
+45 mV and is back within 3% in at most 0.49 us.
+
+The loop holds at least 45 degrees of phase margin down to no load in both
+ranges at the five corners (51.1 degrees in the standard range and
+49.0 in the high range at fast_hot, the worst corner), so no
+minimum load is needed. The standing load in the divider costs about 33 uA
+of the quiescent current.
 
 Rejection is at least 42 dB at 10 kHz and falls to near 0 dB from 1 to
 50 MHz. Ripple on VIN in that band reaches the core rail, so the supply
 of a noisy domain needs its own filtering there.
 
-After a 10 us input ramp the output settles within 2% in at most 9.8 us
-from the start of the ramp, at 100 uA and at 10 mA.
+After a 10 us input ramp the output settles within 2% in at most
+9.9 us from the start of the ramp, at the ends of either range.
 
 11. Open items
 ==============
 
 At the commit of this datasheet signoff/pending, the project's list of
-open items, holds no entry: every row of the specification is built and met.
-Beyond it, the bias generator and the divider are not drawn, so every figure
-above uses their schematics with estimated wire loads. The sign-off's drawn
-checks run no antenna or density rules, and the block rows of the drawn
-cells simulate no mismatch. No noise figure is given.
+open items, holds these entries:
+
+- ``yelcap:spec:logic_bench``: the register's bench around the model, and the model's trim and range inputs that it needs, are not built yet
+- ``yelcap:spec:logic_reset``: the reset test on the flow's gate-level netlist is not built yet
+- ``yelcap:spec:flow_violations``: the register's OpenROAD flow script is not built yet
+- ``yelcap:spec:flow_slack_slow``: the register's OpenROAD flow script is not built yet
+- ``yelcap:spec:flow_slack_fast``: the register's OpenROAD flow script is not built yet
+- ``fault-logic``: the logic fault (shadow register loading on every SCK edge) waits for the logic bench
+- ``layout-yelcap_div``: the trimmed divider is not drawn yet
+- ``layout-yelcap_bias``: the bias generator is not drawn yet
+- ``layout-yelcap_segment``: the second pass segment with its range switch is not drawn yet
+
+Beyond it, every figure above uses the schematics of the bias generator,
+the second segment and the divider with estimated wire loads. The register
+is simulated as the gate-level netlist of its synthesis on the kit's cell
+netlists, which carry no junction areas, with 1 fF on every node of the
+function bench. The sign-off's drawn checks run no antenna or density rules,
+and the block rows of the drawn cells simulate no mismatch. No noise figure
+is given. The curves of section 6 and the crossings note name the runs
+that made them.

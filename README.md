@@ -8,81 +8,171 @@ pfet_01v8 pass device, compensated by pole splitting with a Miller capacitor
 across the pass device and a res_high_po nulling resistor in series with it.
 The 0.6 V reference comes from outside the IP.
 
+Two modes are set by a small serial register, yelcap_ctrl. A 5-bit trim moves
+the output over about 3% each way in steps of 0.19%, and a high range doubles
+the pass device for loads from 200 uA to 20 mA. The register resets to the
+untrimmed standard part (TRIM = 16, RANGE = 0), which is what the
+specification's rows judge.
+
 ```
-          VIN ─────────┬──────────────┬───────────────────┐
-                       │              │                   │
-                 ┌─────┴─────┐  ┌─────┴──────┐     ┌──────┴──────┐
-                 │ yelcap_   │VBP│ yelcap_ea │ VG  │ yelcap_pass │
-                 │ bias      ├──►│ folded    ├────►│ pfet_01v8   │
-                 │ beta-mult.│VBN│ cascode,  │     │ array       ├──┬── VOUT ── core
-                 │ + start-up├──►│ boost     │◄─┬──┤ Cc + Rz     │  │   (100 pF MIM,
-                 └─────┬─────┘  └──┬──────┬──┘  │  └──────┬──────┘  │    100u..10mA)
-                       │      VREF─┘  VFB │     └─────────┼─────────┤
-                       │                  └──────── yelcap_div ◄────┘
-          VSS ─────────┴──────────────────────────────────┴──────────
+       VIN ─────────┬──────────────┬──────────────────────┐
+              ┌─────┴─────┐  ┌─────┴──────┐     ┌─────────┴──────┐
+              │ yelcap_   │VBP│ yelcap_ea │ VG  │ yelcap_pass    │
+              │ bias      ├──►│ folded    ├────►│ 720 um, Cc, Rz ├──┬── VOUT ── core
+              │ beta-mult.│VBN│ cascode,  │     │ yelcap_segment │  │   (100 pF MIM)
+              │ + start-up├──►│ boost     │◄─┬──┤ 720 um, switch │  │
+              └─────┬─────┘  └──┬──────┬──┘  │  └───────▲───────┘  │
+                    │      VREF─┘  VFB │     └──────────┼──────────┤
+                    │                  └─── yelcap_div ◄┼──────────┘
+                    │                        ▲          │
+                    │              TRIM[4:0] │          │ RANGE
+                    │                  ┌─────┴──────────┴─┐
+                    │  RST_N SCK SDI ─►│ yelcap_ctrl      ├──► SDO
+                    │             LE ─►│ sky130_fd_sc_hd  │
+                    │                  └────────┬─────────┘
+       VSS ─────────┴───────────────────────────┴────────────────────
 ```
 
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run by
-.ci/run on a clean clone on 2026-12-25 on the design of this commit, with the
-verdict SIGNOFF PASS. Every row simulates the extracted yelcap_ea and yelcap_pass, with their
-wiring capacitance, together with the schematic bias generator and divider,
-at the five locked corners, with 50 fixed-seed mismatch samples at slow_cold
-where the row asks for them. Dropout and undershoot, which the specification
-states on the extracted core, are among them.
+.ci/run on a clean clone of commit 9490293 on 2026-12-25, with the verdict
+SIGNOFF OPEN: every row is met except the register's logic bench, reset test
+and flow rows, which are not built yet and stand in `signoff/pending`. Every
+row simulates the extracted yelcap_ea and yelcap_pass, with their wiring
+capacitance, together with the schematic bias generator, second pass segment
+and divider, at the five locked corners, with 50 fixed-seed mismatch samples
+at slow_cold where the row asks for them. The sign-off words every status
+"on the schematic" because those three leaves are not drawn. The whole-IP
+rows (the first two, the fall at code 0 and the read-back) add the register
+at transistor level. Rows that begin with "High range" run with RANGE = 1
+and the loads doubled; the others run in the standard range at code 16, as
+the register resets. "Where" gives the corner and, where the row sets them,
+the load and the trim code.
 
-| Row | Limit | Worst | Unit | Where | Cells | Status |
-|---|---|---|---|---|---|---|
-| Whole regulator, ramp then load steps, settled error | at most 3 | 0.139 | % | tt | extracted EA and pass | met |
-| The same, every corner | at most 3 | 0.223 | % | fast_hot | extracted EA and pass | met |
-| Output error before trim, 100 uA to 10 mA | at most 3 | 0.223 | % | fast_hot | extracted EA and pass | met |
-| Output error before trim, mismatch | at most 3 | 1.185 | % | slow_cold sample 16 | extracted EA and pass | met |
-| Dropout at 10 mA, with 0.5 Ohm at each pin | at most 300 | 161.6 | mV | slow_hot | extracted EA and pass | met |
-| Loop phase margin at 100 uA, 1 mA and 10 mA, worse of two probes | at least 45 | 67.1 | deg | fast_hot, 100 uA | extracted EA and pass | met |
-| Loop phase margin, mismatch | at least 45 | 84.6 | deg | slow_cold, 100 uA, sample 22 | extracted EA and pass | met |
-| Loop phase margin at 10 mA (stretch) | at least 55 | 103.8 | deg | slow_cold | extracted EA and pass | met |
-| Nulling resistor over 1/gm of the pass device, 100 uA, 105 C | at least 1 | 4.80 | | fast_cold at 105 C | extracted EA and pass | met |
-| Undershoot, 0.1 to 10 mA step with a 1 us edge | at most 150 | 107.6 | mV | slow_hot | extracted EA and pass | met |
-| Supply rejection at 10 kHz and 10 mA | at least 36 | 42.5 | dB | slow_cold | extracted EA and pass | met |
-| Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.8 | dB | slow_cold | extracted EA and pass | met |
-| Output within 2% after a 10 us input ramp | at most 20 | 9.81 | us | slow_cold, 10 mA | extracted EA and pass | met |
-| Quiescent current with no load | at most 120 | 80.8 | uA | tt | extracted EA and pass | met |
-| Bias start-up from the zero-current state | at most 5 | 1.27 | us | slow_hot | extracted EA and pass | met |
-| Pass gate above the EA output floor at 10 mA (project row) | at least 100 | 124.4 | mV | slow_cold | extracted EA and pass | met |
-| Pass gate below the EA output ceiling at 100 uA (project row) | at least 100 | 137.2 | mV | fast_hot | extracted EA and pass | met |
-| Model load-step undershoot against the extracted transistors | at most 20 | 8.04 | % | slow_cold | model against extracted EA and pass | met |
-| Model's own load-step undershoot (project row) | at most 150 | 101.3 | mV | slow_hot | model | met |
-| Model's rejection at 10 kHz and 10 mA, distance from the transistors' (project row) | at most 3 | 0.282 | dB | fast_hot | model against extracted EA and pass | met |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Whole regulator, ramp then load steps, settled error | at most 3 | 0.55575 | % | tt | met on the schematic |
+| Whole regulator, ramp then load steps, settled error, every corner | at most 3 | 0.63763 | % | fast_hot | met on the schematic |
+| Output error before trim, 100 uA to 10 mA | at most 3 | 0.63791 | % | fast_hot | met on the schematic |
+| Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 1.7396 | % | slow_cold sample 16 | met on the schematic |
+| Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 161.93 | mV | slow_hot | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.599 | deg | fast_hot 100u | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 89.392 | deg | slow_cold 100u sample 22 | met on the schematic |
+| Loop phase margin at 10 mA (stretch) | at least 55 | 105.13 | deg | slow_cold 10m | met on the schematic (stretch) |
+| Nulling resistor over 1/gm of the pass device at 100 uA and 105 C | at least 1 | 4.8005 |  | fast_cold at 105 C | met on the schematic |
+| Undershoot for a 0.1 to 10 mA step with a 1 us edge | at most 150 | 95.684 | mV | slow_hot | met on the schematic |
+| Supply rejection at 10 kHz and 10 mA | at least 36 | 42.559 | dB | slow_cold | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.947 | dB | slow_cold | met on the schematic (stretch) |
+| Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8222 | us | slow_cold 10m | met on the schematic |
+| Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
+| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2688 | us | slow_hot | met on the schematic |
+| Model load-step undershoot against the extracted transistors | at most 20 | 12.65 | % | slow_cold | met on the schematic |
+| Register bench around the model, failed checks | at most 0 |  |  |  | not measured |
+| Register outputs unknown during or after reset | at most 0 |  |  |  | not measured |
+| Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 |  |  |  | not measured |
+| Register worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Register worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Pass gate above the EA output floor at 10 mA | at least 100 | 118.68 | mV | slow_cold | met on the schematic |
+| Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.03 | mV | fast_hot | met on the schematic |
+| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.53 | mV | slow_hot | met on the schematic |
+| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.5485 | dB | fast_hot | met on the schematic |
+| Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 104.69 | mV | slow_cold sample 11 | met on the schematic |
+| Loop phase margin with no load and at 10 uA | at least 45 | 51.112 | deg | fast_hot 0 | met on the schematic |
+| Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 86.404 | deg | fast_cold code=0 100u | met on the schematic |
+| Whole IP, output fall with TRIM = 0 loaded through the register | at least 2.8 | 2.9724 | % | slow_hot | met on the schematic |
+| Whole IP, bits read back wrong on SDO | at most 0 | 0 |  | tt | met on the schematic |
+| Trim range each way from code 16, 1 mA | at least 2.8 | 2.959 | % | slow_hot | met on the schematic |
+| Smallest trim step, of 1.2 V | at least 0.05 | 0.1805 | % | slow_hot | met on the schematic |
+| Largest trim step, of 1.2 V | at most 0.3 | 0.2046 | % | fast_cold | met on the schematic |
+| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA | at most 0.5 | 0.3378 | % | slow_hot | met on the schematic |
+| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA, mismatch | at most 0.5 | 0.4203 | % | slow_cold sample 12 | met on the schematic |
+| Output excursion when the range changes at 10 mA, either way | at most 150 | 44.963 | mV | slow_cold | met on the schematic |
+| Output back within 3% after a range change at 10 mA | at most 20 | 0.48792 | us | slow_cold | met on the schematic |
+| High range, output error before trim, 200 uA to 20 mA | at most 3 | 1.0553 | % | fast_hot | met on the schematic |
+| High range, output error before trim, mismatch | at most 3 | 2.1589 | % | slow_cold sample 16 | met on the schematic |
+| High range, dropout at 20 mA | at most 300 | 174.31 | mV | slow_hot | met on the schematic |
+| High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 82.34 | deg | fast_hot 200u | met on the schematic |
+| High range, loop phase margin at 200 uA, mismatch | at least 45 | 94.436 | deg | slow_cold 200u sample 22 | met on the schematic |
+| High range, loop phase margin with no load and at 10 uA | at least 45 | 48.961 | deg | fast_hot 0 | met on the schematic |
+| High range, nulling resistor over 1/gm of both segments at 200 uA and 105 C | at least 1 | 8.082 |  | slow_cold at 105 C | met on the schematic |
+| High range, undershoot for a 0.2 to 20 mA step with a 1 us edge | at most 150 | 122.77 | mV | slow_hot | met on the schematic |
+| High range, supply rejection at 10 kHz and 20 mA | at least 36 | 42.237 | dB | slow_cold | met on the schematic |
+| High range, output within 2% after a 10 us input ramp | at most 20 | 9.8637 | us | slow_cold 20m | met on the schematic |
+| High range, pass gate above the EA output floor at 20 mA | at least 100 | 106.9 | mV | slow_cold | met on the schematic |
+| High range, pass gate below the EA output ceiling at 200 uA | at least 100 | 141.68 | mV | fast_hot | met on the schematic |
+| High range, quiescent current with no load | at most 200 | 113.84 | uA | tt | met on the schematic |
+
 
 The same CI run signs off the drawn cells and the crossings:
 
 | Configuration | Rows | Worst | Where | Verdict |
 |---|---|---|---|---|
-| signoff/yelcap_ea.toml | DRC, LVS, extraction; EA unity-gain frequency into Cc, VOUT held, at least 2 MHz | 2.45 MHz | slow_hot | SIGNOFF PASS |
+| signoff/yelcap_ea.toml | DRC, LVS, extraction; EA unity-gain frequency into Cc, VOUT held, biased by the generator's schematic, at least 2 MHz | 3.17 MHz | slow_hot | SIGNOFF PASS |
 | signoff/yelcap_pass.toml | DRC, LVS, extraction; gate-node capacitance at 10 mA with wiring, at most 3 pF; the Cc plate fault caught by LVS | 1.006 pF | fast_cold | SIGNOFF PASS |
 | signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
 
 The same run caught both planted circuit faults: the start-up injector cut
 from VBP (row bias_startup) and the EA tail strapped on 4 of its 16 fingers,
-which takes the model's own undershoot to 181.1 mV at slow_hot (row
-model_own_undershoot). The transient benches at the crossings
-(`make crossings`, outside CI) and their figures are in doc/crossings.rst.
-What is not built yet, and every row not yet met, stands in
-`signoff/pending`, which CI prints.
+which takes the model's own undershoot to 174 mV at slow_hot (row
+model_own_undershoot). .ci/run took 23 min 23 s on 8 cores, with 8,783 s of
+CPU time in its tools. The transient benches and the loop with no load at
+the crossings (`make crossings`, outside CI) and their figures are in
+doc/crossings.rst. What is not built yet, and every row not yet met, stands
+in `signoff/pending`, which CI prints.
 
-## 2. Blocks
+## 2. Pins and register
 
-The four leaf cells are xschem schematics, and the top level is hand-written
-SPICE. The error amplifier and the pass cell are also drawn.
+The top level, `spice/yelcap.spice`, has nine pins. The register's pins
+swing between VSS and VIN.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| VIN | supply | 1.62 to 1.98 V; the pass devices' source, the EA's and the register's supply |
+| VOUT | output | regulated 1.2 V rail, with the 100 pF MIM decoupling beside it |
+| VREF | input | 0.6 V reference, into an lvt PMOS gate (no DC current) |
+| VSS | ground | ground and substrate |
+| RST_N | input | asynchronous reset, active low, to TRIM = 16 and RANGE = 0 |
+| SCK | input | serial clock, up to 10 MHz, data taken on the rising edge |
+| SDI | input | serial data, most significant bit first |
+| LE | input | latch enable: a rising SCK edge with LE high copies the word to the analog blocks |
+| SDO | output | serial data out for a chain, launched on the falling edge of SCK |
+
+A word is loaded with six rising SCK edges with LE low and latched by a
+seventh with LE high, so the analog blocks never see a partial word.
+
+| Bits | Name | Reset | Function |
+| --- | --- | --- | --- |
+| 5:1 | TRIM[4:0] | 10000 | divider tap, 32 codes of about 0.19%; 16 is the untrimmed ratio of 2, 0 the lowest output |
+| 0 | RANGE | 0 | 0: 100 uA to 10 mA; 1: 200 uA to 20 mA, with the second pass segment joined |
+
+## 3. Blocks
+
+The five analog leaves are xschem schematics and form `yelcap_core`
+(`spice/yelcap_core.spice`, hand-written). The register is SystemVerilog,
+synthesised by Yosys onto the kit's sky130_fd_sc_hd cells and written as SPICE
+over the kit's cell netlists by `flow/netlist.tcl`. The error amplifier and
+the first pass cell are also drawn.
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
-| yelcap | VIN VOUT VREF VSS | top level, `spice/yelcap.spice` |
+| yelcap | VIN VOUT VREF VSS RST_N SCK SDI LE SDO | top level: yelcap_core and yelcap_ctrl |
+| yelcap_core | VIN VOUT VREF VSS TRIM0 to TRIM4 RANGE | the five analog leaves |
 | yelcap_bias | VIN VSS VBP VBN | beta-multiplier current generator (res_high_po Rs) with start-up |
 | yelcap_ea | VIN VSS VBP VBN VREF VFB VOUT VG | lvt PMOS-input folded cascode with a transient boost sensing VOUT |
 | yelcap_pass | VIN VG VOUT VSS | pfet_01v8 pass device, 720 um at L = 0.18 um in 72 fingers, Cc (cap_mim_m3_1) and Rz (res_high_po) |
-| yelcap_div | VOUT VFB VSS | res_high_po 2:1 divider, 60 kOhm in all, with dummies |
+| yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate whose gates move over about 1 us, held off by a weak pull-up |
+| yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; written by `xschem/yelcap_div.tcl` |
+| yelcap_ctrl | VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE | `rtl/yelcap_ctrl.sv`, 26 cells (13 flip-flops) |
+
+The second pass segment is its own leaf, beside the drawn yelcap_pass, so
+that every row keeps simulating the extracted first segment and its
+compensation until the two-segment cell is drawn.
+
+With no load the pass device carries the divider's 20 uA and the standing
+load's 33 uA (at tt), which keeps the loop's margin with no load at or above
+45 degrees in both ranges at the five corners; the datasheet gives the
+figures.
 
 ### Drawn cells
 
@@ -97,6 +187,10 @@ the area is the figure that the LVS check of the CI run above reports
 | yelcap_ea | 85.39 x 144.66 um | 12,352 um2 | input pair in common centroid (rows ABBAABBAAB over BAABBAABBA) in an n-well of its own tied to TAIL, a dummy at each row end; tail, mirror load interdigitated in finger pairs, PMOS cascodes, MB1 and MB4 in the VIN well; folding sinks interdigitated with the two boost units at the middle, a dummy at each end |
 | yelcap_pass | 116.14 x 57.20 um | 6,643 um2 | 72 fingers in four rows under stacked metal straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C, printed by the script, at most 0.5 Ohm); Cc with its bottom plate on VOUT; Rz beside the gate bus |
 
+yelcap_bias, yelcap_segment and yelcap_div are not drawn yet and are
+simulated from their schematics with estimated wire loads; the register is
+not placed and routed yet. Both stand in `signoff/pending`.
+
 ![yelcap_ea layout](doc/yelcap_ea_layout.png)
 
 ![yelcap_pass layout](doc/yelcap_pass_layout.png)
@@ -105,28 +199,33 @@ The plots are made by `make plots`, which runs each script under a virtual X
 server (Debian's xvfb) so that Magic's `plot pnm` has its colours, and turns
 the PNM into PNG with Debian's netpbm.
 
-## 3. Datasheet, model and calculator
+## 4. Datasheet, model and calculator
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, electrical
-characteristics over the corners, typical curves, the model's agreement with
-the transistors, the calculator's tables, the views and application notes.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins and register,
+electrical characteristics over the corners, typical curves, the model's
+agreement with the transistors, the calculator's tables, the views and
+application notes.
 
 The Verilog-A model is [model/yelcap.va](model/yelcap.va), compiled by
 OpenVAF (`make model`, build/model/yelcap.osdi), with
 [model/yelcap_cells.spice](model/yelcap_cells.spice) wrapping it under the
-cells' names. The model bench (benches/model.tcl) fits it at each corner
-from block benches of the extracted EA and pass cell and runs it beside the
-transistors. The pole calculator is [calc/poles.tcl](calc/poles.tcl).
+cells' names. It covers the standard range at code 16; its trim and range
+inputs are not built yet. The model bench (benches/model.tcl) fits it at
+each corner from block benches of the extracted EA and pass cell and runs it
+beside the transistors. The pole calculator is
+[calc/poles.tcl](calc/poles.tcl).
 
-## 4. Use
+## 5. Use
 
-`make sim` netlists the schematics into build/ and runs every bench at the
-typical corner, printing the table. `make layout` runs the Magic scripts and
-`make model` compiles the model. `make test` runs `make check` (the
-known-answer tests of the bench measurements, the strap resistance and the
-pole calculator), builds the netlists, the layouts and the model, then runs
-`signoff run` whole on each configuration in signoff/, and prints the open
-items.
+`make sim` netlists the schematics, synthesises the register into build/
+and runs every bench at the typical corner, printing the table. `make
+layout` runs the Magic scripts, `make model` compiles the model and `make
+ctrl` builds the register's SPICE netlist. `make test` runs `make check`
+(the known-answer tests of the bench measurements, the trim bench, the
+strap resistance, the pole calculator and the register's netlister, and the
+register's RTL bench in Icarus), builds the netlists, the layouts, the model
+and the register, then runs `signoff run` whole on each configuration in
+signoff/, and prints the open items.
 
 ```
 make sim
@@ -134,37 +233,42 @@ make test
 ```
 
 These targets are outside CI, and the datasheet records their runs:
-`make crossings` runs the transient benches at the crossings;
-`make rejection` and `make stability` fit the model at the five corners and
-sweep it (rejection from 1 Hz to 1 GHz at three loads, phase margin and UGF
-from 10 uA to 20 mA); `make poles` runs the calculator at tt;
+`make crossings` runs the transient benches and the loop with no load at the
+crossings; `make rejection` and `make stability` fit the model at the five
+corners and sweep it (rejection from 1 Hz to 1 GHz at three loads, phase
+margin and UGF from 10 uA to 20 mA); `make poles` runs the calculator at tt;
 `make curves` and `make model-curves` draw the datasheet curves with
 gnuplot, installing Debian's gnuplot-nox when it is missing; `make plots`
 redraws the layout plots.
 
 The project needs these tools on the machine: ngspice, xschem, Magic, netgen,
-KLayout, OpenVAF, GNU make, tclsh with tcllib, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification and the drawn cells. `signoff` ends with one verdict line, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+KLayout, OpenVAF, Yosys, Icarus Verilog, GNU make, tclsh with tcllib, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every row of the specification and the drawn cells. `signoff` ends with one
+verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The sources are laid out as follows.
 
 | Path | Contents |
 | --- | --- |
-| xschem/ | leaf schematics and xschemrc |
-| spice/yelcap.spice | top level |
+| xschem/ | leaf schematics, the divider's generator script and xschemrc |
+| spice/ | yelcap_core.spice and yelcap.spice, the levels above the leaves |
+| rtl/ | yelcap_ctrl.sv |
+| flow/ | the register's Yosys script and its SPICE netlister |
 | layout/ | Magic Tcl scripts of yelcap_ea and yelcap_pass, and the strap resistance procedures |
-| benches/ | one ngspice deck per bench, the EA and pass block benches, the shared rail and reference models, and the model bench with its deck runner |
+| benches/ | one ngspice deck per bench, the EA and pass block benches, the shared rail, reference, control and strap models, the trim and model command benches with their deck runner |
 | signoff/ | yelcap.toml, the crossings and the drawn cells' configurations, the locked limits copy, pending |
 | model/ | Verilog-A model, its cell wrapper, and the rejection and stability sweeps |
 | calc/poles.tcl | pole calculator |
 | tests/measures.tcl | known-answer tests of the bench measurements |
+| tests/trim.test | known-answer tests of the trim bench on stand-in cells |
 | tests/straps.test | known-answer tests of the strap resistance |
 | tests/poles.test | tests of the pole calculator on ideal Miller loops |
-| tests/cases/ | stand-in cells with hand-calculated answers, one case a file |
+| tests/netlist.test | tests of the register's SPICE netlister |
+| tests/yelcap_ctrl_tb.sv | self-checking Icarus bench of the register's RTL |
+| tests/cases/ | stand-in cells and netlists with hand-calculated answers, one case a file |
 | tests/faults/ | planted faults, each a patch that says it is a deliberate test bug |
 | doc/ | datasheet with its generated tables and gnuplot scripts, design review table, design failure notes, the crossings, curves and layout plots |

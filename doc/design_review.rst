@@ -307,10 +307,10 @@ Each has the row, test or run that covers it.
 The plan for the trimmed output, the programmable load range and the register
 that sets them was read by one reviewer who had no part in it, with hand
 calculation and a small two-node model of the loop, and no circuit simulated.
-The findings R23 to R31 are answered below. Figures come from `signoff sim`
-runs of the benches named, on the extracted yelcap_ea and yelcap_pass with
-the schematic bias generator, divider and second segment, unless a row says
-otherwise.
+The findings R23 to R31 are answered below. Figures come from the CI run of
+commit 9490293 named in the README, on the extracted yelcap_ea and
+yelcap_pass with the schematic bias generator, divider and second segment,
+unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,9 @@ otherwise.
      - serious
      - The generator is untouched and the EA's currents are kept (a factor
        k of 1), so no current density moves. The high range doubles only the
-       pass device, through yelcap_segment.
+       pass device, through yelcap_segment. The VG margin at 20 mA is
+       106.9 mV at slow_cold, the headroom at 200 uA 141.7 mV at fast_hot,
+       and the high range's Iq 113.8 uA at tt.
      - rows high_vg_margin, high_vg_headroom, high_output_error at the five
        corners and high_iq at tt
    * - R24
@@ -338,7 +340,9 @@ otherwise.
      - The high range is 200 uA to 20 mA with the pass device doubled and
        Cc, Rz and gm1 kept, so the unity-gain frequency and the zero do not
        move; the Rz C1 pole falls with the doubled gate. No-load and 10 uA
-       rows run in both ranges.
+       rows run in both ranges. The high range's margin is at least 82.3 deg
+       at 200 uA (fast_hot) and 49.0 deg with no load (fast_hot), and its
+       undershoot at most 122.8 mV (slow_hot).
      - rows high_phase_margin (both probes, 200 uA, 2 mA, 20 mA),
        high_phase_margin_light, phase_margin_light, high_undershoot, at the
        five corners; high_phase_margin_mismatch at 200 uA
@@ -358,7 +362,8 @@ otherwise.
      - minor
      - A tree of 62 nfet_01v8_lvt switches 2 um wide and a 0.66 pF MIM from
        VOUT to the top of the section, which keeps the pole at 160 MHz at
-       slow_cold against 67 MHz untrimmed (failure note 14).
+       slow_cold against 67 MHz untrimmed (failure note 14). The VFB break
+       at codes 0 and 31 reads at least 86.4 deg (fast_cold, code 0).
      - row phase_margin_code_ends (VFB break, codes 0 and 31, slow_cold and
        fast_cold)
    * - R27
@@ -380,7 +385,8 @@ otherwise.
      - The cells' Liberty stops at 1.95 V and 100 C.
      - minor
      - The register's function at 1.98 V and 105 C is shown at transistor
-       level.
+       level: SDO reads back with no wrong bit and the output falls 2.97 to
+       3.00% at code 0 at all five corners.
      - rows function_readback and function_trim_fall at fast_cold and
        fast_hot
    * - R30
@@ -394,15 +400,17 @@ otherwise.
      - With 31 fine units code 16 sits half a step off the ratio of 2.
      - minor
      - Exactly 32 fine units, code 16 on the centre tap.
-     - trim bench: code 16 within 2.3 uV of the untrimmed divider at tt
-       (schematic); rows trim_range, trim_step_least and trim_step_most
+     - a design run of the trim bench put code 16 within 2.3 uV of the
+       untrimmed divider at tt (schematic cells, run not kept); rows
+       trim_range, trim_step_least and trim_step_most
 
 6. Review of the signed-off design
 ==================================
 
 The design that met every row of the specification was read as at a design
 review, and no circuit was simulated for it. The findings R32 to R38 are
-answered below.
+answered below, with figures from the same CI run unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +428,9 @@ answered below.
      - Measured first: 32.9 deg at tt and 30.8 deg at fast_hot with no load.
        The divider carries a standing load of 33 uA at tt, so the pass device
        carries about 53 uA with no load; Iq is 113.8 uA at tt (failure
-       note 12).
+       note 12). The margin with no load is now at least 51.1 deg, and
+       49.0 deg in the high range, both at fast_hot, so the datasheet needs
+       no minimum load.
      - rows phase_margin_light and high_phase_margin_light at the five
        corners; the datasheet's minimum load
    * - R33
@@ -446,13 +456,15 @@ answered below.
        and at VOUT (the regulator wrapper in benches/rail.inc): function,
        regulation, loadstep, psrr, startup, quiescent, dropout, trim and
        range_change. The settled error at 10 mA now carries 0.42% of strap
-       drop.
+       drop: the untrimmed output error is at most 0.64% (fast_hot) and
+       1.74% in the mismatch samples.
      - rows function, output_error, undershoot, psrr_10k, startup_settle;
        the measure cases, whose answers include the strap
    * - R36
      - The VG margin was judged at the nominal corners only.
      - minor
-     - A project row with the 50 samples at slow_cold.
+     - A project row with the 50 samples at slow_cold. The least is
+       104.7 mV, in sample 11.
      - row vg_margin_mismatch
    * - R37
      - Three sizing notes were wrong: Cc's, Rz's and the bias mirror's area.

@@ -52,8 +52,10 @@ Vload  load_end 0 pwl(0 0 60u 0 61u 1.08)
 Istep  vout 0 pwl(0 0 40u 0 41u 9m 60u 9m 61u 0)
 
 .control
-* Steps of up to 4 ns between edges; the sources' corners still force
-* short steps at every edge of the register's pins.
+* Steps of up to 4 ns between edges, with the truncation error held
+* tight (trtol 1) so that the steps shorten where the register switches.
+* At the default trtol a latch was missed at ff, 1.62 V, -40 C.
+option trtol=1
 tran 2n 80u 0 4n
 
 * Worst error of the settled windows at code 16: after reset, then at

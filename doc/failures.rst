@@ -187,3 +187,19 @@ middle of the load range to the test load, 0.5 Ohm x 4.05 mA = 2.0 mV, so
 the trimmed output straddles 1.2 V. The worst of the 50 samples at
 slow_cold is then 0.420% (sample 12), and the nominal slow_cold figure
 0.316% against 0.383% before (trim bench, `signoff sim`, first attempt).
+
+16. Register latch missed at two crossings
+==========================================
+
+`make crossings` ran the whole-IP function bench at the eight crossings with
+steps of up to 4 ns. At ff_low_cold (ff, 1.62 V, -40 C) the second word was
+shifted in but not latched into TRIM4, so the output stayed at code 0 and
+the settled error read 3.56%. At ff_high_cold_rc_high the first word
+latched wrong (a fall of 1.14% at code 0) and SDO read back two wrong bits.
+Rerun with steps of at most 1 ns, the ff_low_cold case latched right, so the
+miss was numerical: the flip-flops' inner nodes, with no junction areas in
+the kit's cell netlists, switched between time points. The bench now holds
+the transient's truncation error tight (trtol 1) with the same 4 ns limit.
+Both crossings then read back right and fall 3.00% and 2.99% at code 0,
+with settled errors of 0.563% and 0.553%, and the run is faster (153 s at
+ff_low_cold), since fewer steps are rejected.

@@ -114,60 +114,143 @@ README gives the latest verdict.
 ================================
 
 `make crossings` runs the function, loadstep and startup benches once at the
-same eight crossings (`signoff sim`, no mismatch). It is kept out of CI for
-time. The run of 2026-12-25 on commit dc6aff9, the same design as above,
-gave the figures below. It has not been rerun since the trim, the load range
-and the standing load were added.
+same eight crossings (`signoff sim`, no mismatch), with the register at
+transistor level in the function bench. It is kept out of CI for time. The
+figures below come from its run of 2026-12-25 on commit 9490293, with the
+function bench rerun at the eight crossings on commit 72e3248, which
+tightened that bench's truncation error after two crossings latched a word
+wrong at the looser setting (failure note 16). The cells are the extracted
+yelcap_ea and yelcap_pass with the schematic bias generator, second segment
+and divider.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Function, settled error (%)
+     - Fall at code 0 (%)
+     - SDO bits wrong
      - Undershoot, 0.1 to 10 mA in 1 us (mV)
      - Start-up to 2%, 100 uA (us)
      - Start-up to 2%, 10 mA (us)
    * - ss_high_cold
-     - 0.126
-     - 64.4
-     - 8.19
-     - 8.31
-   * - ss_high_hot
-     - 0.136
-     - 105.0
-     - 7.11
-     - 7.23
-   * - ff_low_cold
-     - 0.146
-     - 52.5
-     - 8.90
-     - 8.95
-   * - ff_low_hot
-     - 0.243
-     - 87.3
-     - 7.67
-     - 8.05
-   * - sf_low_hot
-     - 0.146
-     - 97.3
-     - 8.61
-     - 8.71
-   * - fs_high_cold
-     - 0.132
-     - 58.1
-     - 7.62
-     - 7.70
-   * - ss_low_hot_rc_low
-     - 0.138
-     - 86.5
-     - 8.16
+     - 0.542
+     - 3.00
+     - 0
+     - 56.5
+     - 8.20
      - 8.33
+   * - ss_high_hot
+     - 0.550
+     - 2.97
+     - 0
+     - 92.8
+     - 7.11
+     - 7.25
+   * - ff_low_cold
+     - 0.563
+     - 3.00
+     - 0
+     - 45.3
+     - 8.90
+     - 8.96
+   * - ff_low_hot
+     - 0.659
+     - 2.97
+     - 0
+     - 76.0
+     - 7.69
+     - 8.07
+   * - sf_low_hot
+     - 0.561
+     - 2.97
+     - 0
+     - 85.5
+     - 8.61
+     - 8.73
+   * - fs_high_cold
+     - 0.549
+     - 3.00
+     - 0
+     - 50.6
+     - 7.63
+     - 7.71
+   * - ss_low_hot_rc_low
+     - 0.554
+     - 2.99
+     - 0
+     - 76.3
+     - 8.15
+     - 8.35
    * - ff_high_cold_rc_high
-     - 0.136
-     - 61.7
-     - 7.73
-     - 7.83
+     - 0.553
+     - 2.99
+     - 0
+     - 54.0
+     - 7.74
+     - 7.85
 
-Every figure is within the specification's limits (3%, 150 mV and 20 us).
-The worst undershoot, 105.0 mV at ss_high_hot, lies 2.6 mV under that of the
-locked slow_hot corner on the same cells (107.6 mV).
+Every figure is within the specification's limits (3%, 150 mV and 20 us) and
+the project's (a fall of at least 2.8% and no wrong bit). The settled error
+carries the 0.42% strap drop at 10 mA that the benches now model.
+
+4. Loop with no load, outside CI
+================================
+
+The same run of `make crossings` breaks the loop with no load and at 10 uA,
+in both ranges, at the eight crossings. The table gives the worse margin of
+the VFB and VG breaks, in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Standard, no load
+     - Standard, 10 uA
+     - High range, no load
+     - High range, 10 uA
+   * - ss_high_cold
+     - 64.3
+     - 69.2
+     - 61.1
+     - 65.9
+   * - ss_high_hot
+     - 53.5
+     - 58.1
+     - 51.9
+     - 56.2
+   * - ff_low_cold
+     - 63.7
+     - 67.4
+     - 60.4
+     - 64.0
+   * - ff_low_hot
+     - 51.5
+     - 55.0
+     - 49.2
+     - 52.4
+   * - sf_low_hot
+     - 53.1
+     - 57.3
+     - 51.2
+     - 55.0
+   * - fs_high_cold
+     - 62.8
+     - 67.1
+     - 59.0
+     - 63.2
+   * - ss_low_hot_rc_low
+     - 50.0
+     - 53.4
+     - 47.7
+     - 50.9
+   * - ff_high_cold_rc_high
+     - 66.0
+     - 71.1
+     - 62.6
+     - 67.5
+
+The least is 47.7 deg, in the high range with no load at ss_low_hot_rc_low,
+where the low resistor and capacitor corner puts the unity-gain frequency
+high (gm1 follows 1/Rs, and Cc is low). Every crossing holds the 45 deg of
+the project's rows.

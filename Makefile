@@ -115,11 +115,14 @@ crossings: netlists layout ctrl
 # benches leave in a run folder: a sign-off's, or that of
 #   signoff sim signoff/yelcap.toml regulation psrr startup loadstep \
 #     --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/curves
-# with RUN=build/curves. gnuplot comes from Debian's gnuplot-nox when it is missing.
+# with RUN=build/curves. RUN_NAME, if given, names the run in the captions.
+# gnuplot comes from Debian's gnuplot-nox when it is missing.
 RUN ?= build/signoff/yelcap
 
+RUN_NAME ?= $(RUN)
+
 curves: gnuplot
-	gnuplot -e "run = '$(RUN)'" doc/curves.gp
+	gnuplot -e "run = '$(RUN)'; run_name = '$(RUN_NAME)'" doc/curves.gp
 
 # Model curves: load step beside the transistors, rejection from 1 Hz to
 # 1 GHz, and the stability map

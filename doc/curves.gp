@@ -8,7 +8,8 @@ if (!exists("run")) {
 }
 
 corners = "tt slow_cold slow_hot fast_cold fast_hot"
-caption = sprintf("Extracted EA and pass, schematic bias and divider. Run: %s", run)
+if (!exists("run_name")) run_name = run
+caption = sprintf("Extracted EA and pass, schematic bias, segment and divider. Run: %s", run_name)
 
 folder(bench, name) = sprintf("%s/spec/%s/%s", run, bench, name)
 present(bench, suffix) = system(sprintf( \

@@ -211,14 +211,18 @@ Rows marked "high range" run with RANGE = 1 and the loads doubled.
 6. Typical curves
 =================
 
-Each curve names its source and run folder below it. The transistor
-curves come from the curve files that the benches wrote in the sign-off run
-of section 5 (build/signoff/yelcap), drawn by doc/curves.gp with
-``make curves``. The model curves come from the model bench and the model
-sweeps, drawn by doc/model_curves.gp with ``make model-curves``.
+Each curve names its source and run below it. The transistor curves come
+from the curve files that the benches wrote in the CI run of section 5
+(build/signoff/yelcap of commit 9490293), drawn by doc/curves.gp with
+``make curves``; they are the standard range at code 16. The model curves
+come from the model bench and the model sweeps, drawn by doc/model_curves.gp
+with ``make model-curves``.
 
 6.1 Load and line regulation
 ----------------------------
+
+The load regulation includes the 0.5 Ohm strap allowance at VOUT, about
+5 mV at 10 mA.
 
 .. image:: yelcap_load_regulation.png
 
@@ -228,29 +232,31 @@ sweeps, drawn by doc/model_curves.gp with ``make model-curves``.
 --------------------
 
 The transistors' rejection at 10 mA at each corner is shown first, then the
-model from 1 Hz to 1 GHz at three loads. From 3 kHz to 10 MHz the model
-lies within 0.4 dB of the transistors at tt and 10 mA. Below 3 kHz it reads
-up to 3.7 dB high, because its EA output resistance is fitted at the 1 mA
-operating point, where VG sits higher than at 10 mA. Rejection falls to
-about 0 dB between 1 and 50 MHz, where the loop has no gain left.
+model from 1 Hz to 1 GHz at three loads. Rejection falls to about 0 dB
+between 1 and 50 MHz, where the loop has no gain left.
 
 .. image:: yelcap_psrr.png
 
 .. image:: yelcap_model_rejection.png
 
 The model curves of this section and the next come from ``make rejection``
-and ``make stability`` on commit 6d5fdfa, run on 2026-12-25, which fitted the
-model at the five corners into build/model/fit and swept it. Both ran to the
-end with no failed simulation.
+and ``make stability`` on commit ec1bdd6, run on 2026-12-25, which
+fitted the model at the five corners into build/model/fit and swept it.
+Both ran to the end with no failed simulation. From 3 kHz to 3 MHz the
+model lies within about 1 dB of the transistors at tt and 10 mA. Below
+1 kHz it reads about 4 dB high, because its EA output resistance is fitted
+at the 1 mA operating point, where VG sits higher than at 10 mA.
 
 6.3 Phase margin and unity-gain frequency against load
 ------------------------------------------------------
 
 The stability map runs the model from 10 uA to 20 mA at the five corners,
-with the loop broken at VFB and at VG and the worse margin plotted. Over the
-specified 100 uA to 10 mA the margin stays above 68 degrees. Below the
-specified range it falls, to 37.4 degrees at 10 uA at fast_hot, because the
-pass device's gm and so the second pole fall with the load.
+with the loop broken at VFB and at VG and the worse margin plotted. The
+model is the standard range at code 16; the high range and the loads under
+10 uA are judged on the transistors by the loop rows of section 5.
+From 10 uA to 20 mA the model's margin stays above 56.5 degrees, the least
+at 10 uA and fast_hot, since the standing load keeps the pass device at 50 uA
+or more.
 
 .. image:: yelcap_stability.png
 

@@ -47,7 +47,7 @@ caption(source) = sprintf("%s. Fit: %s", source, fit)
 # ---------------------------------------------------------------------------
 
 set output "doc/yelcap_model_loadstep.png"
-set label 1 caption("Solid: extracted EA and pass with schematic bias and divider. Dashed: model") \
+set label 1 caption("Solid: extracted EA and pass with schematic bias, segment and divider. Dashed: model") \
     at screen 0.01, screen 0.025 left font ",8" tc rgb "#505050"
 set title "Load step of 0.1 to 10 mA in 1 us, transistors and model"
 set xlabel "Time (us)"

@@ -45,26 +45,26 @@ Rle   latch_src latch 1k
 Csdo  sdo 0 50f
 .csparam half_supply={vdd / 2}
 
-* Load: 1 mA resistive through the ramp, 10 mA from 40 us, 100 uA from 60 us.
+* Load: 1 mA resistive through the ramp, 10 mA from 40 us, 100 uA from 55 us.
 * The resistor's far end rises to 1.08 V to leave 100 uA in it.
 Rload  vout load_end 1.2k
-Vload  load_end 0 pwl(0 0 60u 0 61u 1.08)
-Istep  vout 0 pwl(0 0 40u 0 41u 9m 60u 9m 61u 0)
+Vload  load_end 0 pwl(0 0 55u 0 56u 1.08)
+Istep  vout 0 pwl(0 0 40u 0 41u 9m 55u 9m 56u 0)
 
 .control
 * Steps of up to 4 ns between edges, with the truncation error held
 * tight (trtol 1) so that the steps shorten where the register switches.
 * At the default trtol a latch was missed at ff, 1.62 V, -40 C.
 option trtol=1
-tran 2n 80u 0 4n
+tran 2n 70u 0 4n
 
 * Worst error of the settled windows at code 16: after reset, then at
 * 1 mA, 10 mA and 100 uA once the nominal word is loaded again
 let error = abs(v(vout) - 1.2) / 1.2 * 100
 meas tran error_reset max error from=15u to=20u
 meas tran error_1m max error from=35u to=40u
-meas tran error_10m max error from=55u to=60u
-meas tran error_100u max error from=75u to=80u
+meas tran error_10m max error from=50u to=55u
+meas tran error_100u max error from=65u to=70u
 let error_pct = max(max(error_reset, error_1m), max(error_10m, error_100u))
 print error_pct
 

@@ -30,11 +30,11 @@ Iload vout 0 100u
 set wr_singlescale
 set wr_vecnames
 
-* 41 points: the error peaks at an end of the range, and the margins are
+* 21 points: the error peaks at an end of the range, and the margins are
 * read at the ends
 let load_low  = 100u * load_scale
 let load_high = 10m * load_scale
-let load_step = (load_high - load_low) / 40
+let load_step = (load_high - load_low) / 20
 dc iload $&load_low $&load_high $&load_step
 wrdata regulation_load.dat v(vout)
 

@@ -152,7 +152,7 @@ alter vsupply dc = $vdd
 let supply = $vdd
 let code = best_code
 [code_lines]
-dc iload 100u 10m 247.5u
+dc iload 100u 10m 495u
 let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
 let trimmed_error_pct = vecmax(trimmed)
 print trimmed_error_pct

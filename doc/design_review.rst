@@ -350,7 +350,7 @@ unless a row says otherwise.
      - The modes' benches, grown as first planned, took CI to 40 minutes or
        more.
      - serious
-     - The whole-IP function bench stays at 80 us with two register loads;
+     - The whole-IP function bench stays at 70 us with two register loads;
        codes 0 and 31 are judged by the trim bench; the high range's
        mismatch runs only the error and the 200 uA margin; the crossings of
        the new rows stay outside CI. .ci/run prints its total time and the

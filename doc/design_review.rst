@@ -121,8 +121,9 @@ where it says so.
    * - R11
      - CI time was quoted for 8 cores only.
      - minor
-     - Transients of 80 us or less, one function run a corner, mismatch only
-       on the regulation and loop benches.
+     - Transients of 80 us or less (the whole-IP function bench runs 70 us),
+       one function run a corner, mismatch only on the regulation, loop and
+       trim benches.
      - the CI log's total time
    * - R12
      - A current-sink load cannot start from 0 V.

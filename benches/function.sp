@@ -8,9 +8,9 @@ Yelcap function bench
 .option num_threads=1
 
 * The kit's cell netlists carry no junction areas, so some inner nodes of
-* the register's flip-flops have almost no capacitance and flip between
-* time points at a 2 ns step. 1 fF on every node stands in for the
-* missing junctions.
+* the register's flip-flops have almost no capacitance and can flip
+* between time points: with steps of up to 10 ns SDO read back a wrong bit
+* at fast_hot. 1 fF on every node stands in for the missing junctions.
 .option cshunt=1e-15
 
 * Supply ramp and reference

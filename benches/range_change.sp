@@ -12,7 +12,8 @@ Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
-* Core behind the strap allowance of its layout, 0.5 Ohm at VIN and at VOUT
+* Core behind the strap allowance of its layout, 0.5 Ohm at VIN and at VOUT:
+* the regulator of rail.inc spelled out, since RANGE moves here
 Rstrap_in  vin       vin_core 0.5
 Rstrap_out vout_core vout     0.5
 Xdut vin_core vout_core vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core

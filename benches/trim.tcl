@@ -50,7 +50,9 @@ Vsupply vsrc 0 dc $vdd
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
-* Core behind the strap allowance, trim and range pins behind 10 kOhm
+* Core behind the strap allowance, trim and range pins behind 10 kOhm: the
+* regulator of rail.inc spelled out, with sources that alter can set in
+* place of its fixed levels
 Rstrap_in  vin vin_core 0.5
 Rstrap_out vout_core vout 0.5
 Xcore vin_core vout_core vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core

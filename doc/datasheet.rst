@@ -368,7 +368,7 @@ at the three loads of the phase margin row.
 
 The tables below are the calculator's output. At all three loads the
 expressions are out of range. At 10 mA and 1 mA the expressions put p2 at 92
-and 21 MHz, above a third of the Rz C1 pole (about 18 MHz) and far above
+and 21 MHz, above a third of the Rz C1 pole (18.4 and 19.5 MHz) and far above
 the boost's corner (5.8 MHz at tt), where the two-pole picture no longer
 holds: the fit finds p2 at 19 and 11 MHz. At 100 uA p2 and the zero form a
 near doublet. The phase margin rows therefore rest on the broken-loop
@@ -395,8 +395,9 @@ Each view is built from source by make.
    * - SPICE netlist
      - ``build/xschem/*.spice`` (``make netlists``), spice/yelcap_core.spice,
        spice/yelcap.spice
-     - Include the five cell netlists, the register's and the levels above after the kit's
-       models. xschem writes the subcircuit lines commented (``**.subckt``), so
+     - Include, after the kit's models and the kit's sky130_fd_sc_hd cell
+       netlists, the five cell netlists, the register's netlist and the two
+       levels above. xschem writes the subcircuit lines commented (``**.subckt``), so
        uncomment them to use a netlist in ngspice alone.
    * - Layout
      - layout/yelcap_ea.tcl, layout/yelcap_pass.tcl (``make layout``,

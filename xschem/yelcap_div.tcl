@@ -49,6 +49,12 @@ proc title {string x} {
     text $string $x [expr {$::top + 20}] 0.3
 }
 
+# A column's title with its note below it
+proc column {string x args} {
+    title $string [expr {$x - 100}]
+    note [expr {$x - 100}] [expr {$::top + 80}] {*}$args
+}
+
 proc label {x y net {flip 0}} {
     emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l[incr ::label_count] sig_type=std_logic lab=$net}"
 }
@@ -113,8 +119,7 @@ foreach {symbol net} {
 # The fine string spans T0 to T32 across RC. Code 0 takes T0, the top, so
 # that the output falls.
 set last T$fine_units
-title {coarse string} [expr {$coarse_x - 100}]
-note [expr {$coarse_x - 100}] [expr {$top + 80}] \
+column {coarse string} $coarse_x \
     "Coarse units $coarse_w x $coarse_l um, about 7.27 kOhm," \
     "1.41 um wide for matching, with the length that keeps" \
     "the string, section included, at 60 kOhm and 20 uA." \
@@ -173,8 +178,7 @@ for {set unit 1} {$unit <= $bleed_units} {incr unit} {
 # Fine string and tap routes
 # ---------------------------------------------------------------------------
 
-title {fine string} [expr {$fine_x - 100}]
-note [expr {$fine_x - 100}] [expr {$top + 80}] \
+column {fine string} $fine_x \
     "32 units $fine_w x $fine_l um, about 186 Ohm, for" \
     "58 Ohm steps of 0.19%. The widest kit width" \
     "holds the string's resistance at T16 to" \
@@ -192,13 +196,13 @@ text {tap routes} [expr {$fine_x + 140}] [expr {$first_row - 100}]
 
 # A level takes pairs of nodes from the level before it: the even one
 # through the complement bit, the odd one through the true bit.
-title {tap mux} [expr {$mux_x - 100}]
-note [expr {$mux_x - 100}] [expr {$top + 80}] \
+column {tap mux} $mux_x \
     "Tap switches. LVT, since the sources sit at 0.6 V, where" \
     "it has half the on-resistance of a standard device at" \
     "slow_cold. W=$switch_w um because the whole tree hangs on the" \
     "section, where width costs more in capacitance than it" \
-    "saves in series resistance (about 7 kOhm at slow_cold)."
+    "saves in series resistance (five in series, about 5.7 kOhm" \
+    "at slow_cold)."
 set inputs {}
 set rows {}
 for {set unit 0} {$unit < $fine_units} {incr unit} {
@@ -232,8 +236,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # Complements, feedforward and VFB load
 # ---------------------------------------------------------------------------
 
-title {complements} [expr {$control_x - 100}]
-note [expr {$control_x - 100}] [expr {$top + 80}] {Static levels on VIN, minimum size}
+column complements $control_x {Static levels on VIN, minimum size}
 set y $first_row
 for {set bit 0} {$bit < 5} {incr bit} {
     mos pfet_01v8.sym MP$bit $control_x $y 0.84 0.15 TRIM$bit TRIM${bit}_B VIN VIN

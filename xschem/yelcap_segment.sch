@@ -181,8 +181,10 @@ C {devices/lab_pin.sym} 1720 -720 0 1 {name=l32 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1640 -780 0 0 {name=l33 sig_type=std_logic lab=JOIN}
 C {devices/lab_pin.sym} 1720 -780 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {LVT for overdrive at low VG. With MTP it
-stays under 0.37 kOhm at every corner and
-adds under 0.25 ns to the 0.8 pF segment gate.} 1810 -820 0 0 0.2 0.2 {}
+stays under 0.45 kOhm over the VG of 200 uA
+to 20 mA at the five corners, most at slow_hot
+near light load: a pole above 350 MHz with the
+0.5 to 0.9 pF segment gate and its wiring.} 1810 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=MTP
 L=0.25
 W=120
@@ -222,7 +224,7 @@ C {devices/lab_pin.sym} 1720 -400 0 1 {name=l39 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l40 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1640 -340 0 0 {name=l41 sig_type=std_logic lab=JOIN}
 C {devices/lab_pin.sym} 1720 -340 0 1 {name=l42 sig_type=std_logic lab=VIN}
-T {Weak on purpose (about 1.4 uA at tt). A released
+T {Weak on purpose (about 1.3 uA at tt). A released
 gate rises over about 1 us, and the segment
 current fades rather than steps. Its current also
 bounds the overlap with MTP while JOIN moves,

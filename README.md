@@ -116,13 +116,14 @@ The same run caught both planted circuit faults: the start-up injector cut
 from VBP (row bias_startup) and the EA tail strapped on 4 of its 16 fingers,
 which takes the model's own undershoot to 174 mV at slow_hot (row
 model_own_undershoot). That run took 23 min 23 s on 8 cores, with 8,783 s of
-CPU time in its tools. The last CI run, on a clean clone of commit 8f3b390
-(function bench cut to 70 us, regulation and trim load sweeps to 21 points),
-printed the same figures in every row of the table above, of
-doc/characteristics.rst and of doc/agreement.rst, with the same verdicts; it
-took 19 min 14 s on 8 cores, with 7,201 s of CPU time in its tools. Its
-slowest bench was the whole-IP function bench, 114 to 142 s a corner (from
-its run folders' file times, with the other benches running beside it). The
+CPU time in its tools. The last CI run, on a clean clone of commit a6747f5
+(function bench cut to 70 us, regulation and trim load sweeps to 21 points,
+and notes corrected since), printed the same figures in every row of the
+table above, of doc/characteristics.rst and of doc/agreement.rst, with the
+same verdicts; it took 19 min 06 s on 8 cores, with 7,192 s of CPU time in
+its tools. Its slowest bench was the whole-IP function bench, 115 to 138 s
+a corner (from its run folders' file times, with the other benches running
+beside it). The
 transient benches and the loop with no load at
 the crossings (`make crossings`, outside CI) and their figures are in
 doc/crossings.rst. What is not built yet, and every row not yet met, stands

@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# draw.tcl  Shared drawing and device-row procedures
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc cut {via bottom top size x y} {
+    set half [expr {$size / 2.0}]
+    set pad  [expr {$half + 0.07}]
+    rect $bottom [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $top    [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $via    [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { cut via1 m1 m2 0.26 $x $y }
+proc via2 {x y} { cut via2 m2 m3 0.28 $x $y }
+proc via3 {x y} { cut via3 m3 m4 0.32 $x $y }
+
+proc near {a b} { expr {abs($a - $b) < 0.006} }
+
+proc instance_box {name} {
+    select cell $name
+    set scale [cif scale out]
+    set values {}
+    foreach value [box values] { lappend values [expr {$value * $scale}] }
+    select clear
+    return $values
+}
+
+# Tap strip or ring on the centre line, with licon, mcon and a metal1 band
+proc tap_strip {y x1 x2 tap contact} {
+    hwire $tap $y [expr {$x1 - 0.205}] [expr {$x2 + 0.205}] 0.41
+    hwire li   $y [expr {$x1 - 0.165}] [expr {$x2 + 0.165}] 0.33
+    hwire m1   $y [expr {$x1 - 0.19}]  [expr {$x2 + 0.19}]  0.38
+    hwire $contact $y [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] 0.17
+    hwire mcon     $y [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] 0.17
+}
+
+proc ring {x1 y1 x2 y2 tap contact} {
+    tap_strip $y1 $x1 $x2 $tap $contact
+    tap_strip $y2 $x1 $x2 $tap $contact
+    foreach x [list $x1 $x2] {
+        vwire $tap $x $y1 $y2 0.41
+        vwire li   $x $y1 $y2 0.33
+        vwire m1   $x $y1 $y2 0.38
+        vwire $contact $x [expr {$y1 + 0.5}] [expr {$y2 - 0.5}] 0.17
+        vwire mcon     $x [expr {$y1 + 0.5}] [expr {$y2 - 0.5}] 0.17
+    }
+}
+
+proc add_bus {channel net x y} {
+    global buses
+    set key [list $channel $net]
+    if {[dict exists $buses $key]} {
+        lassign [dict get $buses $key] y0 xmin
+        if {$x < $xmin} { set xmin $x }
+        dict set buses $key [list $y0 $xmin]
+    } else {
+        dict set buses $key [list $y $x]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Device rows
+# ---------------------------------------------------------------------------
+
+# Place one kit MOS device so that its gate centre line lies at x y. A kind
+# of p or n is the lvt device; any other kind is the kit's device name, with
+# an outline of its own.
+proc mos {kind name w l nf x y} {
+    global outline
+    lassign $outline($kind) pad_bottom pad_top below margin
+    set pitch [expr {$l + 0.29}]
+    set half  [expr {$nf * $pitch / 2.0 + $margin}]
+    set left  [expr {$x - $half}]
+    set bottom [expr {$y - $w / 2.0 - $below}]
+    box ${left}um ${bottom}um ${left}um ${bottom}um
+    switch -- $kind {
+        p       { set device pfet_01v8_lvt }
+        n       { set device nfet_01v8_lvt }
+        default { set device $kind }
+    }
+    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 0 botc 0
+    lassign [instance_box $name] bx1 by1 bx2 by2
+    if {![near $bx1 $left] || ![near $by1 $bottom] || ![near $bx2 [expr {$x + $half}]]} {
+        error "$name placed at $bx1 $by1 $bx2 $by2, expected $left $bottom"
+    }
+}
+
+# A row of devices with gate tracks above and source/drain tracks below.
+# A device is {name w l nf x gate_nets diffusion_nets}; a gate net of < or >
+# ties a dummy gate to its left or right diffusion.
+proc row {channel kind y gate_tracks sd_tracks devices} {
+    global outline track_pitch track_width stub_width
+    lassign $outline($kind) pad_bottom pad_top below margin
+    set wmax 0
+    foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
+    set gate_y0 [expr {$y + $wmax / 2.0 + $pad_top + 0.7}]
+    set sd_y0   [expr {$y - $wmax / 2.0 - 0.7}]
+
+    foreach device $devices {
+        lassign $device name w l nf x gates diffusions
+        mos $kind $name $w $l $nf $x $y
+        set pitch [expr {$l + 0.29}]
+        set top   [expr {$y + $w / 2.0}]
+
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx  [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+            set net [lindex $gates $k]
+            set left_diffusion  [expr {$gx - $pitch / 2.0}]
+            set right_diffusion [expr {$gx + $pitch / 2.0}]
+            if {$net eq "<"} {
+                rect m1 [expr {$left_diffusion - 0.115}] [expr {$top - 0.3}] \
+                    [expr {$gx - $l / 2.0 + 0.3}] [expr {$top + $pad_top}]
+                continue
+            }
+            if {$net eq ">"} {
+                rect m1 [expr {$gx + $l / 2.0 - 0.3}] [expr {$top - 0.3}] \
+                    [expr {$right_diffusion + 0.115}] [expr {$top + $pad_top}]
+                continue
+            }
+            set ty [expr {$gate_y0 + [lsearch -exact $gate_tracks $net] * $track_pitch}]
+            if {[lsearch -exact $gate_tracks $net] < 0} { error "$channel: no gate track $net" }
+            vwire m1 $gx [expr {$top + $pad_bottom + 0.02}] [expr {$ty + 0.19}] $stub_width
+            via1 $gx $ty
+            add_bus $channel/g $net $gx $ty
+        }
+
+        for {set j 0} {$j <= $nf} {incr j} {
+            set dx  [expr {$x + ($j - $nf / 2.0) * $pitch}]
+            set net [lindex $diffusions $j]
+            if {[lsearch -exact $sd_tracks $net] < 0} { error "$channel: no track $net" }
+            set ty [expr {$sd_y0 - [lsearch -exact $sd_tracks $net] * $track_pitch}]
+            vwire m1 $dx [expr {$ty - 0.19}] [expr {$y - $w / 2.0 + 0.15}] $stub_width
+            via1 $dx $ty
+            add_bus $channel/s $net $dx $ty
+        }
+    }
+    set low  [expr {$sd_y0 - ([llength $sd_tracks] - 1) * $track_pitch - 0.4}]
+    set high [expr {$gate_y0 + ([llength $gate_tracks] - 1) * $track_pitch + 0.4}]
+    return [list $low $high]
+}
+
+# Row height below and above the gate centre line, to stack rows
+proc row_span {kind wmax gate_tracks sd_tracks} {
+    global outline track_pitch
+    set pad_top [lindex $outline($kind) 1]
+    set below [expr {$wmax / 2.0 + 0.7 + ([llength $sd_tracks] - 1) * $track_pitch + 0.4}]
+    set above [expr {$wmax / 2.0 + $pad_top + 0.7 + ([llength $gate_tracks] - 1) * $track_pitch + 0.4}]
+    return [list $below $above]
+}
+
+proc stack {cursor kind wmax gate_tracks sd_tracks} {
+    lassign [row_span $kind $wmax $gate_tracks $sd_tracks] below above
+    return [list [expr {$cursor + $below}] [expr {$cursor + $below + $above + 0.6}]]
+}
+
+proc span {nf l} { expr {$nf * ($l + 0.29) + 0.29} }
+
+proc place {x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Cuts that Magic writes in a contact area, from the squares rules of its
+# GDS output (border, size, space)
+proc cuts {layer width height} {
+    set rules {
+        mcon {0     0.17 0.19}
+        via1 {0.055 0.15 0.17}
+        via2 {0.04  0.2  0.2}
+    }
+    lassign [dict get $rules $layer] border size space
+    set across [expr {int(($width  - 2 * $border + $space) / ($size + $space) + 1e-9)}]
+    set along  [expr {int(($height - 2 * $border + $space) / ($size + $space) + 1e-9)}]
+    return [expr {$across * $along}]
+}

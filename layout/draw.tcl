@@ -174,6 +174,55 @@ proc stack {cursor kind wmax gate_tracks sd_tracks} {
 
 proc span {nf l} { expr {$nf * ($l + 0.29) + 0.29} }
 
+# ---------------------------------------------------------------------------
+# Buses and spines
+# ---------------------------------------------------------------------------
+
+# Each channel's metal2 bus runs right to its net's metal3 spine, with a
+# via1 onto a ring of the same net where the ring's channels include it.
+# rings is a list of {net x channels}.
+proc join_buses {spine_name rings} {
+    global buses spines track_width
+    upvar $spine_name spine_x
+    dict for {key value} $buses {
+        lassign $key channel net
+        lassign $value y xmin
+        set x $spine_x($net)
+        hwire m2 $y [expr {$xmin - 0.2}] [expr {$x + 0.2}] $track_width
+        via2 $x $y
+        foreach {ring_net ring_x channels} $rings {
+            if {$net eq $ring_net && [lsearch $channels [lindex [split $channel /] 0]] >= 0} {
+                via1 $ring_x $y
+            }
+        }
+        if {[dict exists $spines $net]} {
+            lassign [dict get $spines $net] low high
+            dict set spines $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+        } else {
+            dict set spines $net [list $y $y]
+        }
+    }
+}
+
+# Spines on metal3, each labelled at its top end; the nets in ports are
+# the cell's ports.
+proc draw_spines {spine_name ports} {
+    global spines spine_width
+    upvar $spine_name spine_x
+    dict for {net extent} $spines {
+        lassign $extent low high
+        set x $spine_x($net)
+        vwire m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] $spine_width
+        box [expr {$x - 0.2}]um [expr {$high}]um [expr {$x + 0.2}]um [expr {$high + 0.2}]um
+        label $net c metal3
+        if {$net in $ports} { port make }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Placement and ports
+# ---------------------------------------------------------------------------
+
 proc place {x y} {
     box ${x}um ${y}um ${x}um ${y}um
 }

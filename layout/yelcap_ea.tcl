@@ -198,24 +198,7 @@ proc build {} {
         set spine_x($net) [expr {$spine_x0 + [lsearch $spine_order $net] * $spine_pitch}]
     }
 
-    dict for {key value} $buses {
-        lassign $key channel net
-        lassign $value y xmin
-        set x $spine_x($net)
-        hwire m2 $y [expr {$xmin - 0.2}] [expr {$x + 0.2}] $track_width
-        via2 $x $y
-        foreach {ring_net ring_x channels} $rings {
-            if {$net eq $ring_net && [lsearch $channels [lindex [split $channel /] 0]] >= 0} {
-                via1 $ring_x $y
-            }
-        }
-        if {[dict exists $spines $net]} {
-            lassign [dict get $spines $net] low high
-            dict set spines $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-        } else {
-            dict set spines $net [list $y $y]
-        }
-    }
+    join_buses spine_x $rings
 
     # Boost sense MIM right of the spines, BG on the top plate (metal4)
     set mim_x [expr {$spine_x0 + [llength $spine_order] * $spine_pitch + 2.0}]
@@ -234,14 +217,7 @@ proc build {} {
     label VOUT c metal3
     port make
 
-    dict for {net extent} $spines {
-        lassign $extent low high
-        set x $spine_x($net)
-        vwire m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] $spine_width
-        box [expr {$x - 0.2}]um [expr {$high}]um [expr {$x + 0.2}]um [expr {$high + 0.2}]um
-        label $net c metal3
-        if {$net in {VIN VSS VBP VBN VREF VFB VG}} { port make }
-    }
+    draw_spines spine_x {VIN VSS VBP VBN VREF VFB VG}
 
     # -----------------------------------------------------------------------
     # Output

@@ -2,6 +2,8 @@
 # draw.tcl  Shared drawing and device-row procedures
 # ---------------------------------------------------------------------------
 
+set pad_shift 0.0
+
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
@@ -105,10 +107,12 @@ proc mos {kind name w l nf x y} {
 }
 
 # A row of devices with gate tracks above and source/drain tracks below.
+# The outer diffusions' via pads move out by pad_shift, which keeps them
+# clear of the neighbouring stub on a short device.
 # A device is {name w l nf x gate_nets diffusion_nets}; a gate net of < or >
 # ties a dummy gate to its left or right diffusion.
 proc row {channel kind y gate_tracks sd_tracks devices} {
-    global outline track_pitch track_width stub_width
+    global outline track_pitch track_width stub_width pad_shift
     lassign $outline($kind) pad_bottom pad_top below margin
     set wmax 0
     foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
@@ -149,8 +153,11 @@ proc row {channel kind y gate_tracks sd_tracks devices} {
             if {[lsearch -exact $sd_tracks $net] < 0} { error "$channel: no track $net" }
             set ty [expr {$sd_y0 - [lsearch -exact $sd_tracks $net] * $track_pitch}]
             vwire m1 $dx [expr {$ty - 0.19}] [expr {$y - $w / 2.0 + 0.15}] $stub_width
-            via1 $dx $ty
-            add_bus $channel/s $net $dx $ty
+            set px $dx
+            if {$j == 0}   { set px [expr {$dx - $pad_shift}] }
+            if {$j == $nf} { set px [expr {$dx + $pad_shift}] }
+            via1 $px $ty
+            add_bus $channel/s $net $px $ty
         }
     }
     set low  [expr {$sd_y0 - ([llength $sd_tracks] - 1) * $track_pitch - 0.4}]

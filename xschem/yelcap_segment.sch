@@ -253,31 +253,6 @@ T {Copy of the pass device of yelcap_pass,
 720 um at L=0.18 in 72 fingers, so both
 segments run at one current density and
 the high range keeps the VG window.} 2610 -820 0 0 0.2 0.2 {}
-T {wire loads} 2360 -560 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2440 -460 0 0 {name=Cw_gate
-m=1
-value=100f}
-C {devices/lab_pin.sym} 2440 -490 0 1 {name=l47 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 2440 -430 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {segment gate bus} 2520 -470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 -300 0 0 {name=Cw_vg
-m=1
-value=30f}
-C {devices/lab_pin.sym} 2440 -330 0 1 {name=l49 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 2440 -270 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {VG route from yelcap_pass} 2520 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2760 -460 0 0 {name=Cw_join
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2760 -490 0 1 {name=l51 sig_type=std_logic lab=JOIN}
-C {devices/lab_pin.sym} 2760 -430 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {switch drive} 2840 -470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2760 -300 0 0 {name=Cw_join_n
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2760 -330 0 1 {name=l53 sig_type=std_logic lab=JOIN_N}
-C {devices/lab_pin.sym} 2760 -270 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {switch drive} 2840 -310 0 0 0.2 0.2 {}
 N 320 -830 320 -860 {lab=VIN}
 N 320 -770 320 -740 {lab=RANGE_N}
 N 280 -800 240 -800 {lab=RANGE}

@@ -4,7 +4,7 @@
 
 CELLS    := yelcap_bias yelcap_ea yelcap_pass yelcap_segment yelcap_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := yelcap_ea yelcap_pass yelcap_segment
+DRAWN    := yelcap_ea yelcap_pass yelcap_segment yelcap_div
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)

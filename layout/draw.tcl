@@ -71,12 +71,21 @@ proc add_bus {channel net x y} {
     global buses
     set key [list $channel $net]
     if {[dict exists $buses $key]} {
-        lassign [dict get $buses $key] y0 xmin
-        if {$x < $xmin} { set xmin $x }
-        dict set buses $key [list $y0 $xmin]
+        lassign [dict get $buses $key] y0 xmin xmax
+        dict set buses $key [list $y0 [expr {min($x, $xmin)}] [expr {max($x, $xmax)}]]
     } else {
-        dict set buses $key [list $y $x]
+        dict set buses $key [list $y $x $x]
     }
+}
+
+# Track of a net: each entry of tracks holds the nets that share it
+proc track_index {tracks net} {
+    set index 0
+    foreach nets $tracks {
+        if {$net in $nets} { return $index }
+        incr index
+    }
+    return -1
 }
 
 # ---------------------------------------------------------------------------
@@ -140,8 +149,8 @@ proc row {channel kind y gate_tracks sd_tracks devices} {
                     [expr {$right_diffusion + 0.115}] [expr {$top + $pad_top}]
                 continue
             }
-            set ty [expr {$gate_y0 + [lsearch -exact $gate_tracks $net] * $track_pitch}]
-            if {[lsearch -exact $gate_tracks $net] < 0} { error "$channel: no gate track $net" }
+            set ty [expr {$gate_y0 + [track_index $gate_tracks $net] * $track_pitch}]
+            if {[track_index $gate_tracks $net] < 0} { error "$channel: no gate track $net" }
             vwire m1 $gx [expr {$top + $pad_bottom + 0.02}] [expr {$ty + 0.19}] $stub_width
             via1 $gx $ty
             add_bus $channel/g $net $gx $ty
@@ -150,8 +159,8 @@ proc row {channel kind y gate_tracks sd_tracks devices} {
         for {set j 0} {$j <= $nf} {incr j} {
             set dx  [expr {$x + ($j - $nf / 2.0) * $pitch}]
             set net [lindex $diffusions $j]
-            if {[lsearch -exact $sd_tracks $net] < 0} { error "$channel: no track $net" }
-            set ty [expr {$sd_y0 - [lsearch -exact $sd_tracks $net] * $track_pitch}]
+            if {[track_index $sd_tracks $net] < 0} { error "$channel: no track $net" }
+            set ty [expr {$sd_y0 - [track_index $sd_tracks $net] * $track_pitch}]
             vwire m1 $dx [expr {$ty - 0.19}] [expr {$y - $w / 2.0 + 0.15}] $stub_width
             set px $dx
             if {$j == 0}   { set px [expr {$dx - $pad_shift}] }
@@ -187,13 +196,18 @@ proc span {nf l} { expr {$nf * ($l + 0.29) + 0.29} }
 
 # Each channel's metal2 bus runs right to its net's metal3 spine, with a
 # via1 onto a ring of the same net where the ring's channels include it.
-# rings is a list of {net x channels}.
-proc join_buses {spine_name rings} {
+# rings is a list of {net x channels}. A net in local only joins its own
+# stubs.
+proc join_buses {spine_name rings {local {}}} {
     global buses spines track_width
     upvar $spine_name spine_x
     dict for {key value} $buses {
         lassign $key channel net
-        lassign $value y xmin
+        lassign $value y xmin xmax
+        if {$net in $local} {
+            hwire m2 $y [expr {$xmin - 0.2}] [expr {$xmax + 0.2}] $track_width
+            continue
+        }
         set x $spine_x($net)
         hwire m2 $y [expr {$xmin - 0.2}] [expr {$x + 0.2}] $track_width
         via2 $x $y

@@ -18,8 +18,6 @@ set switch_l      0.15
 set bleed_units   5
 set feedforward_w 18
 set feedforward_l 18
-set tap_load      3f
-set vfb_load      20f
 
 # Drawing grid
 set top        [expr {-400 - 100 * $fine_units}]
@@ -79,12 +77,6 @@ proc mos {symbol name x y w l gate drain source body} {
         label [expr {$x + 20}] [expr {$y + 30}] $source 1
     }
     label [expr {$x + 20}] $y $body 1
-}
-
-proc wire_load {name x y net value} {
-    emit "C {devices/capa.sym} $x $y 0 0 {name=$name\nm=1\nvalue=$value}"
-    label $x [expr {$y - 30}] $net 1
-    label $x [expr {$y + 30}] VSS 1
 }
 
 # ---------------------------------------------------------------------------
@@ -186,9 +178,7 @@ column {fine string} $fine_x \
 for {set unit 0} {$unit < $fine_units} {incr unit} {
     set y [expr {$first_row + 100 * $unit}]
     resistor RF$unit $fine_x $y $fine_w $fine_l T$unit T[expr {$unit + 1}]
-    wire_load Cw_t$unit [expr {$fine_x + 120}] [expr {$y - 30}] T$unit $tap_load
 }
-text {tap routes} [expr {$fine_x + 140}] [expr {$first_row - 100}]
 
 # ---------------------------------------------------------------------------
 # Tap mux, one level for each bit
@@ -255,10 +245,6 @@ note [expr {$control_x + 60}] [expr {$y - 40}] \
     "divider. The tap routes and the tree put about" \
     "0.5 pF on the section, which alone would pull the" \
     "VFB pole to 16 MHz at slow_cold. Bottom plate on VOUT."
-
-incr y 250
-wire_load Cw_vfb $control_x $y VFB $vfb_load
-text {VFB route to the EA input} [expr {$control_x + 60}] [expr {$y - 10}]
 
 if {$argc > 0} {
     set output [lindex $argv 0]

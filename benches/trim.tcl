@@ -55,7 +55,7 @@ Xref    vref 0 ref_source
 * place of its fixed levels
 Rstrap_in  vin vin_core 0.5
 Rstrap_out vout_core vout 0.5
-Xcore vin_core vout_core vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Xcore vin_core vout_core vout vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
 Vtrim0 level0 0 dc 0
 Vtrim1 level1 0 dc 0
 Vtrim2 level2 0 dc 0
@@ -110,11 +110,9 @@ let code16_error_pct = (outputs\[16\] - 1.2) / 1.2 * 100
 print range_down_pct range_up_pct step_min_pct step_max_pct code16_error_pct
 
 * Trim at test: the output at code 16 and the step from the two ends, then
-* the code nearest the target and its two neighbours. The target is 1.2 V
-* plus what the 0.5 Ohm strap allowance drops from the middle of the load
-* range (5.05 mA) to the test load, so the trimmed output straddles 1.2 V
-* over the range instead of sitting above it.
-let trim_target = 1.2 + 0.5 * (5.05m - $test_load)
+* the code nearest 1.2 V and its two neighbours. The loop senses the pin,
+* so the strap allowance drops nothing from the output.
+let trim_target = 1.2
 option temp=$test_temp
 alter vsupply dc = $test_supply
 let supply = $test_supply
@@ -158,6 +156,13 @@ dc iload 100u 10m 495u
 let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
 let trimmed_error_pct = vecmax(trimmed)
 print trimmed_error_pct
+
+* The same trim in the high range, 200 uA to 20 mA
+alter vrange dc = $vdd
+dc iload 200u 20m 990u
+let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
+let high_trimmed_error_pct = vecmax(trimmed)
+print high_trimmed_error_pct
 .endc"]
 
 # Figures
@@ -166,7 +171,8 @@ set range_up   [need $values range_up_pct trim]
 puts [format "range_down_pct = %.4g" $range_down]
 puts [format "range_up_pct = %.4g" $range_up]
 puts [format "range_pct = %.4g" [expr {min($range_down, $range_up)}]]
-foreach name {step_min_pct step_max_pct code16_error_pct trim_code test_error_pct trimmed_error_pct} {
+foreach name {step_min_pct step_max_pct code16_error_pct trim_code test_error_pct trimmed_error_pct
+        high_trimmed_error_pct} {
     puts [format "%s = %.4g" $name [need $values $name trim]]
 }
 puts [format "target_v = %.6g" [need $values trim_target trim]]

@@ -5,6 +5,6 @@
 .include yelcap_core.spice
 
 .subckt yelcap VIN VOUT VREF VSS RST_N SCK SDI LE SDO
-Xcore VIN VOUT VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_core
+Xcore VIN VOUT VOUT VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_core
 Xctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_ctrl
 .ends yelcap

@@ -61,44 +61,52 @@ proc figures {output} {
     return $values
 }
 
-# The stand-in's output at the load, behind the bench's 0.5 Ohm strap
+# The stand-in's output at the pin, at a load, with the bench's 0.5 Ohm
+# strap inside the loop
 proc output {code supply temp load offset tempco} {
     set step [expr {0.0019 * ($code - 16) - ($code >= 8 ? 0.001 : 0)
                     + ($code >= 24 ? 0.0015 : 0) + 0.001}]
-    expr {1.2 * (1 + $offset + $step + 0.01 * ($supply - 1.8) + $tempco * ($temp - 27))
-          - 0.5 * $load}
+    set target [expr {1.2 * (1 + $offset + $step + 0.01 * ($supply - 1.8)
+                             + $tempco * ($temp - 27))}]
+    expr {(1.2 + 600.0 - 120.5 * $load) * $target / ($target + 600.0)}
 }
 
-# Best code at test: the nearest at 27 C, 1.8 V and 1 mA to the target,
-# 1.2 V plus the strap's drop from 5.05 mA to 1 mA
-set target [expr {1.2 + 0.5 * (5.05e-3 - 1e-3)}]
+# Best code at test: the nearest to 1.2 V at 27 C, 1.8 V and 1 mA
 proc best_code {offset tempco} {
-    global target
     set best 0
     for {set code 0} {$code < 32} {incr code} {
-        if {abs([output $code 1.8 27 1e-3 $offset $tempco] - $target)
-            < abs([output $best 1.8 27 1e-3 $offset $tempco] - $target)} {
+        if {abs([output $code 1.8 27 1e-3 $offset $tempco] - 1.2)
+            < abs([output $best 1.8 27 1e-3 $offset $tempco] - 1.2)} {
             set best $code
         }
     }
     return $best
 }
 
+# Least and largest step at the corner, 1 mA
+proc steps {offset tempco} {
+    set all {}
+    for {set code 0} {$code < 31} {incr code} {
+        lappend all [expr {([output [expr {$code + 1}] 1.62 85 1e-3 $offset $tempco]
+                            - [output $code 1.62 85 1e-3 $offset $tempco]) / 1.2 * 100}]
+    }
+    list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
+}
+
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
 
-# offset -1.1%: at 27 C and 1.8 V code 16 reads 1.18630 V, the step is
-# 2.28 mV and the target 1.202025 V, so the trim takes code 23 (1.20226 V
-# at 1 mA). At 85 C with +1e-4 /C and 1.62 V the output is 0.4% higher than
-# at test; the error is worst at 100 uA (0.626%), where the strap drops
-# least, against 0.213% at 10 mA.
+# offset -1.1%: at 27 C and 1.8 V code 16 reads 1.18659 V and the step is
+# about 2.28 mV, so the trim takes code 22 (1.20024 V at 1 mA). At 85 C with
+# +1e-4 /C and 1.62 V the output is 0.4% higher than at test; the error is
+# worst at 100 uA (0.437%), against 0.238% at 10 mA.
 set high [run_bench high -0.011 1e-4]
 set high_values [figures [lindex $high 1]]
 
 test high-runs {the bench runs and prints every figure} -body {
     list [lindex $high 0] [lsort [dict keys $high_values]]
-} -result {0 {code16_error_pct range_down_pct range_pct range_up_pct step_max_pct step_min_pct target_v test_error_pct trim_code trimmed_error_pct}}
+} -result {0 {code16_error_pct high_trimmed_error_pct range_down_pct range_pct range_up_pct step_max_pct step_min_pct target_v test_error_pct trim_code trimmed_error_pct}}
 
 test high-range {range each way at the corner, 1 mA} -body {
     set at16 [output 16 1.62 85 1e-3 -0.011 1e-4]
@@ -109,35 +117,53 @@ test high-range {range each way at the corner, 1 mA} -body {
         [near [dict get $high_values range_pct] [expr {min($down, $up)}] 1e-3]
 } -result {1 1 1}
 
-test high-steps {the uneven steps are the least and the most} -body {
-    list [near [dict get $high_values step_min_pct] 0.09 2e-3] \
-        [near [dict get $high_values step_max_pct] 0.34 2e-3]
-} -result {1 1}
+test high-steps {the uneven steps, near 0.09% and 0.34%, are the least and the most} -body {
+    lassign [steps -0.011 1e-4] least most
+    list [near [dict get $high_values step_min_pct] $least 2e-3] \
+        [near [dict get $high_values step_max_pct] $most 2e-3] \
+        [near $least 0.09 0.01] [near $most 0.34 0.01]
+} -result {1 1 1 1}
 
 test high-code {the trim picks the nearest code at test} -body {
     list [dict get $high_values trim_code] [best_code -0.011 1e-4]
-} -result {23 23}
+} -result {22 22}
 
 test high-trimmed {trimmed error, worst at 100 uA} -body {
-    set worst [expr {abs([output 23 1.62 85 100e-6 -0.011 1e-4] - 1.2) / 1.2 * 100}]
-    set other [expr {abs([output 23 1.62 85 10e-3 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    set worst [expr {abs([output 22 1.62 85 100e-6 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 22 1.62 85 10e-3 -0.011 1e-4] - 1.2) / 1.2 * 100}]
     list [expr {$worst > $other}] [near [dict get $high_values trimmed_error_pct] $worst 2e-3]
 } -result {1 1}
 
-# offset +1.5% and -1e-4 /C: the trim takes code 9 (1.20154 V at test), the
-# output at the corner is low, and the error is worst at 10 mA (1.007%,
-# against 0.594% at 100 uA).
+# The same trim in the high range: worst at 200 uA (0.435%), against
+# 0.036% at 20 mA
+test high-range-trimmed {high range trimmed error, worst at 200 uA} -body {
+    set worst [expr {abs([output 22 1.62 85 200e-6 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 22 1.62 85 20e-3 -0.011 1e-4] - 1.2) / 1.2 * 100}]
+    list [expr {$worst > $other}] [near [dict get $high_values high_trimmed_error_pct] $worst 2e-3]
+} -result {1 1}
+
+# offset +1.5% and -1e-4 /C: the trim takes code 8 (1.19952 V at test), the
+# output at the corner is low, and the error is worst at 10 mA (0.977%,
+# against 0.780% at 100 uA).
 set low [run_bench low 0.015 -1e-4]
 set low_values [figures [lindex $low 1]]
 
 test low-code {the trim picks the nearest code at test} -body {
     list [lindex $low 0] [dict get $low_values trim_code] [best_code 0.015 -1e-4]
-} -result {0 9 9}
+} -result {0 8 8}
 
 test low-trimmed {trimmed error, worst at 10 mA} -body {
-    set worst [expr {abs([output 9 1.62 85 10e-3 0.015 -1e-4] - 1.2) / 1.2 * 100}]
-    set other [expr {abs([output 9 1.62 85 100e-6 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    set worst [expr {abs([output 8 1.62 85 10e-3 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 8 1.62 85 100e-6 0.015 -1e-4] - 1.2) / 1.2 * 100}]
     list [expr {$worst > $other}] [near [dict get $low_values trimmed_error_pct] $worst 2e-3]
+} -result {1 1}
+
+# In the high range the error grows to 1.176% at 20 mA, against 0.782% at
+# 200 uA
+test low-range-trimmed {high range trimmed error, worst at 20 mA} -body {
+    set worst [expr {abs([output 8 1.62 85 20e-3 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    set other [expr {abs([output 8 1.62 85 200e-6 0.015 -1e-4] - 1.2) / 1.2 * 100}]
+    list [expr {$worst > $other}] [near [dict get $low_values high_trimmed_error_pct] $worst 2e-3]
 } -result {1 1}
 
 # ---------------------------------------------------------------------------

@@ -2,13 +2,17 @@
 * trim_cells.lib  Stand-in core cells for the trim bench's tests
 * ---------------------------------------------------------------------------
 
-* The EA and pass cell close an ideal loop that holds VFB at VREF. The
-* divider's ratio puts the core's output at
-*   1.2 V x (1 + offset + step(code) + 0.01 /V x (VIN - 1.8 V) + tempco x (T - 27 C))
+* The EA, of gain 1000 about 1.2 V, and the pass cell, with 120 Ohm in its
+* output, close a loop that holds VFB near VREF. The divider's ratio sets
+*   T = 1.2 V x (1 + offset + step(code) + 0.01 /V x (VIN - 1.8 V) + tempco x (T - 27 C))
 * with step(code) = 0.0019 (code - 16) - 0.001 [code >= 8] + 0.0015 [code >= 24]
 *                   + 0.001
-* so the step from code 7 to 8 is 0.09%, that from 23 to 24 0.34%, and every
-* other step 0.19%. offset and tempco are parameters of the test.
+* so the step from code 7 to 8 is near 0.09%, that from 23 to 24 near 0.34%,
+* and every other near 0.19%. With the bench's 0.5 Ohm strap inside the
+* loop, the output at the pin at a load I is
+*   (1.2 V + 600 V - 120.5 Ohm x I) x T / (T + 600 V)
+* which falls by about 2.4 mV from no load to 10 mA. offset and tempco are
+* parameters of the test.
 
 .subckt yelcap_bias VIN VSS VBP VBN
 Rbp  VBP  VSS  1meg
@@ -16,11 +20,12 @@ Rbn  VBN  VSS  1meg
 .ends yelcap_bias
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
-Eamp  VG  VSS  VREF  VFB  1e6
+Bamp  VG  VSS  V = 2 * V(VREF) + 1000 * (V(VREF) - V(VFB))
 .ends yelcap_ea
 
 .subckt yelcap_pass VIN VG VOUT VSS
-Eset  VOUT  VSS  VG  VSS  1
+Eset  drive  VSS  VG  VSS  1
+Rout  drive  VOUT  120
 .ends yelcap_pass
 
 .subckt yelcap_segment VIN VG VOUT VSS RANGE

@@ -38,11 +38,16 @@ Iprobe_vg 0 vg_amp dc 0 ac {inject_vg_i}
 Xdec  vout 0 core_decap
 Iload vout 0 {iload}
 
-* EA transconductance fixture, output held at the loop's VG. Under mismatch
-* the fixture draws its own sample, so its gm1 is not that of the loop's EA.
-Xbias_gm vin 0 vbp_gm vbn_gm yelcap_bias
-Xea_gm   vin 0 vbp_gm vbn_gm vref vfb_gm vout vg_gm yelcap_ea
+* EA transconductance fixture on nodes of its own, so that the loop sees
+* the IP alone. Its supply, reference, VOUT and VG are held at the loop's
+* operating point. Under mismatch the fixture draws its own sample, so its
+* gm1 is not that of the loop's EA.
+Vin_gm   vin_gm 0 dc {vdd}
+Xref_gm  vref_gm 0 ref_source
+Xbias_gm vin_gm 0 vbp_gm vbn_gm yelcap_bias
+Xea_gm   vin_gm 0 vbp_gm vbn_gm vref_gm vfb_gm vout_gm vg_gm yelcap_ea
 Vfb_gm   vfb_gm 0 dc 0.6 ac 0
+Vout_gm  vout_gm 0 dc 1.2
 Vg_gm    vg_gm 0 dc 1.0
 
 .control
@@ -55,6 +60,8 @@ if abs(v(vout) - nominal_out) > 0.036
 end
 set vfb_op = $&v(vfb)
 set vg_op = $&v(vg)
+set vout_op = $&v(vout)
+set vin_op = $&v(vin)
 
 * Voltage, then current injection at VFB
 alterparam inject_fb_v = 1
@@ -122,6 +129,8 @@ print pm_deg
 * EA transconductance at 10 kHz, loop probes off
 alterparam inject_vg_i = 0
 reset
+alter vin_gm dc = $vin_op
+alter vout_gm dc = $vout_op
 alter vfb_gm dc = $vfb_op
 alter vg_gm dc = $vg_op
 alter vfb_gm ac = 1

@@ -244,7 +244,8 @@ note [expr {$control_x + 60}] [expr {$y - 40}] \
     "0.66 pF across the upper string compensates the" \
     "divider. The tap routes and the tree put about" \
     "0.5 pF on the section, which alone would pull the" \
-    "VFB pole to 16 MHz at slow_cold. Bottom plate on VOUT."
+    "VFB pole to 16 MHz at slow_cold; with it the drawn" \
+    "cell's pole is 89 MHz or more. Bottom plate on VOUT."
 
 if {$argc > 0} {
     set output [lindex $argv 0]

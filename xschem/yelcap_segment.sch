@@ -105,9 +105,11 @@ mult=1}
 C {devices/lab_pin.sym} 900 -840 0 1 {name=l17 sig_type=std_logic lab=RANGE_BUF}
 C {devices/lab_pin.sym} 900 -720 0 1 {name=l18 sig_type=std_logic lab=JOIN}
 C {devices/lab_pin.sym} 880 -780 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {About 200 kOhm. With MCN and the switch
-gates it gives JOIN an edge of about 1 us,
-over which the segment joins VG or leaves it.} 990 -820 0 0 0.2 0.2 {}
+T {About 200 kOhm, drawn as four 55 um units.
+With MCN it delays JOIN by 0.24 to 0.46 us,
+and the segment's gate then moves from VIN
+to VG over about 0.5 us (VG held, tt,
+slow_hot and fast_cold).} 990 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=MCN
 L=8
 W=45
@@ -127,8 +129,9 @@ C {devices/lab_pin.sym} 920 -500 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 -560 0 0 {name=l22 sig_type=std_logic lab=JOIN}
 C {devices/lab_pin.sym} 920 -560 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {MOS capacitor of 360 um2, about 3 pF, four
-times denser than MIM. It is inverted once
-JOIN passes VG plus Vt, where MTN turns on.} 1010 -600 0 0 0.2 0.2 {}
+times denser than MIM. Its source and drain
+are on VSS, so it is inverted once JOIN
+passes Vtn, whatever VG is.} 1010 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -360 0 0 {name=RJN
 W=0.35
 L=220
@@ -157,8 +160,8 @@ C {devices/lab_pin.sym} 920 -220 0 1 {name=l27 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 840 -160 0 0 {name=l29 sig_type=std_logic lab=JOIN_N}
 C {devices/lab_pin.sym} 920 -160 0 1 {name=l30 sig_type=std_logic lab=VIN}
-T {As MCN, but to VIN, where it is inverted
-while MTP conducts. Tied to VIN, it keeps
+T {As MCN, but to VIN: inverted once JOIN_N
+falls Vtp below VIN. Tied to VIN, it keeps
 MTP off under supply ripple in the
 standard range.} 1010 -200 0 0 0.2 0.2 {}
 T {switch and hold} 1560 -940 0 0 0.3 0.3 {}
@@ -225,7 +228,8 @@ C {devices/lab_pin.sym} 1720 -280 0 1 {name=l40 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1640 -340 0 0 {name=l41 sig_type=std_logic lab=JOIN}
 C {devices/lab_pin.sym} 1720 -340 0 1 {name=l42 sig_type=std_logic lab=VIN}
 T {Weak on purpose (about 1.3 uA at tt). A released
-gate rises over about 1 us, and the segment
+gate rises back to VIN over 0.45 to 0.96 us
+(VG held, tt, slow_hot and fast_cold), and the segment
 current fades rather than steps. Its current also
 bounds the overlap with MTP while JOIN moves,
 and it holds the gate within 0.1 mV of VIN at

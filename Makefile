@@ -80,7 +80,7 @@ plots: netlists
 	done
 
 # Every bench at the typical corner, without mismatch
-sim: netlists ctrl model
+sim: netlists layout ctrl model
 	signoff sim signoff/yelcap.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 

@@ -27,8 +27,8 @@ Xdec  vout 0 core_decap
 * Register pins behind 1 kOhm with 2 ns edges. RST_N is held low through
 * the ramp and released at 11 us. Each load shifts a word in on six rising
 * SCK edges 100 ns apart and latches it on a seventh inside LE: code 0 at
-* 20 us, code 13 at 30 us, code 16 in the high range at 40 us and the
-* nominal word at 65 us. Six more edges at 66 us, with no latch, shift the
+* 20 us, code 13 at 27 us, code 16 in the high range at 33 us and the
+* nominal word at 50 us. Six more edges at 51 us, with no latch, shift the
 * nominal word out on SDO.
 .include function_pins.inc
 Vrst  rst_src 0 pwl(0 0 11u 0 11.002u {vdd})
@@ -39,39 +39,39 @@ Rle   latch_src latch 1k
 Csdo  sdo 0 50f
 .csparam supply={vdd}
 
-* Load: 1 mA resistive through the ramp, 20 mA in the high range from 46 us
-* to 59 us, 10 mA from 72 us and 100 uA from 87 us. The resistor's far end
+* Load: 1 mA resistive through the ramp, 20 mA in the high range from 36 us
+* to 48 us, 10 mA from 57 us and 100 uA from 70 us. The resistor's far end
 * rises to 1.08 V to leave 100 uA in it.
 Rload  vout load_end 1.2k
-Vload  load_end 0 pwl(0 0 86u 0 87u 1.08)
-Istep  vout 0 pwl(0 0 45u 0 46u 19m 59u 19m 60u 0 71u 0 72u 9m 86u 9m 87u 0)
+Vload  load_end 0 pwl(0 0 69u 0 70u 1.08)
+Istep  vout 0 pwl(0 0 35u 0 36u 19m 48u 19m 49u 0 56u 0 57u 9m 69u 9m 70u 0)
 
 .control
 * Steps of up to 4 ns between edges, with the truncation error held
 * tight (trtol 1) so that the steps shorten where the register switches.
 * At the default trtol a latch was missed at ff, 1.62 V, -40 C.
 option trtol=1
-tran 2n 99u 0 4n
+tran 2n 82u 0 4n
 
 * Worst error of the settled windows at code 16 in the standard range:
 * after reset, then at 1 mA, 10 mA and 100 uA once the nominal word is
 * loaded again
 let error = abs(v(vout) - 1.2) / 1.2 * 100
 meas tran error_reset max error from=15u to=20u
-meas tran error_1m max error from=68u to=71u
-meas tran error_10m max error from=82u to=86u
-meas tran error_100u max error from=95u to=99u
+meas tran error_1m max error from=53u to=56u
+meas tran error_10m max error from=66u to=69u
+meas tran error_100u max error from=79u to=82u
 let error_pct = max(max(error_reset, error_1m), max(error_10m, error_100u))
 print error_pct
 
 * High range at code 16, settled at 20 mA
-meas tran high_error_pct max error from=55u to=59u
+meas tran high_error_pct max error from=45u to=48u
 print high_error_pct
 
 * Fall of the output at codes 0 and 13 against code 16, all at 1 mA
 meas tran vout_16 avg v(vout) from=17u to=20u
-meas tran vout_0 avg v(vout) from=27u to=30u
-meas tran vout_13 avg v(vout) from=37u to=40u
+meas tran vout_0 avg v(vout) from=24u to=27u
+meas tran vout_13 avg v(vout) from=30u to=33u
 let trim_fall_pct = (vout_16 - vout_0) / vout_16 * 100
 let code_13_fall_pct = (vout_16 - vout_13) / vout_16 * 100
 print trim_fall_pct code_13_fall_pct
@@ -81,7 +81,7 @@ print trim_fall_pct code_13_fall_pct
 compose expected values 0 0 0 0 0 0  0 1 1 0 1 0  1 0 0 0 0 1  1 0 0 0 0 0
 let wrong = 0
 let position = 0
-foreach latched 21.7e-6 31.7e-6 41.7e-6 66.7e-6
+foreach latched 21.7e-6 28.7e-6 34.7e-6 51.7e-6
   foreach node xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0 xdut.range
     let level = -1e9
     meas tran level find v($node) at=$latched
@@ -106,7 +106,7 @@ compose sent values 1 0 0 0 0 0  0 0 0 0 0 0  0 1 1 0 1 0  1 0 0 0 0 1  1 0 0 0 
 let wrong = 0
 let position = 0
 set word = ""
-foreach start 20.04e-6 30.04e-6 40.04e-6 65.04e-6 66.04e-6
+foreach start 20.04e-6 27.04e-6 33.04e-6 50.04e-6 51.04e-6
   let edge = 0
   while edge < 6
     let at_time = $start + edge * 100e-9

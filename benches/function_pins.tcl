@@ -9,10 +9,10 @@
 # that reads the last word back
 set loads {
     20e-6 000000 1
-    30e-6 011010 1
-    40e-6 100001 1
-    65e-6 100000 1
-    66e-6 000000 0
+    27e-6 011010 1
+    33e-6 100001 1
+    50e-6 100000 1
+    51e-6 000000 0
 }
 set bit_time 100e-9
 set sample   50e-9

@@ -203,3 +203,66 @@ the transient's truncation error tight (trtol 1) with the same 4 ns limit.
 Both crossings then read back right and fall 3.00% and 2.99% at code 0,
 with settled errors of 0.563% and 0.553%, and the run is faster (153 s at
 ff_low_cold), since fewer steps are rejected.
+
+17. Short switches drawn with many fingers
+==========================================
+
+The segment's switches were first drawn as the schematic gives them, MTN as
+one 12-finger device and MTP as one 24-finger device. At L = 0.15 and
+0.25 um the kit's generator places the gate contacts of such a device at
+both ends in turn, so the row's gate stubs, which reach only the upper
+contacts, met the neighbouring contacts: 191 metal1 spacing errors in
+KLayout's deck (`signoff run signoff/yelcap_segment.toml --only drc`).
+Each switch is now a row of single-finger devices (12 of 5 um and 24 of
+5 um), which LVS merges back into the schematic's widths.
+
+18. Via pads beside the next stub
+=================================
+
+With the switches as single fingers, the via pad of a source stub sat
+0.09 um from the drain stub that passed it to a lower track, against the
+0.14 um that metal1 needs. The row procedure now moves the outer pads of a
+device 0.1 um outwards (pad_shift), which the EA and pass cell keep at 0, so
+their GDS is unchanged. The divider's tap stubs share the pads of the
+switches' sources for the same reason.
+
+19. Divider channel drawn into the tap strip
+============================================
+
+The first drawn divider shorted TRIM4 to VSS in LVS. The coarse row's lower
+channel was drawn downwards from its lowest track instead of from its
+highest, so its tracks fell on the tree's p-tap strip and gate tracks. The
+channel now starts 1.4 um under the row and descends to its deepest track,
+which lies 1.4 um above the strip.
+
+20. Trimmed error in the high range
+===================================
+
+The new row high_trimmed_error (the standard range's trim at 27 C and 1.8 V,
+then 200 uA to 20 mA in the high range at the corner) read 0.59 to 0.67%
+against its limit of 0.5% (trim bench, `signoff sim`, five corners, drawn
+segment and divider). The strap allowance of 0.5 Ohm at VOUT lay outside
+the loop, so it dropped 10 mV at 20 mA, and the trim aimed at the middle of
+the standard range (5.05 mA).
+
+- Attempt 1: the target moved to the middle of both ranges (1.2 V plus the
+  strap's drop from 10.1 mA to the test load). Both trimmed errors then read
+  0.53% at slow_hot, so the standard range's row failed as well. The strap's
+  swing over 200 uA to 20 mA alone is 0.83% of 1.2 V, so no single target
+  serves both ranges. A target at 7.55 mA picked the same code as before.
+- Attempt 2: the divider senses the output on its own line at the VOUT pin
+  (port VSENSE of yelcap_core), so the straps lie inside the loop, and the
+  trim aims at 1.2 V. The trimmed error then reads at most 0.22% in both
+  ranges at the five corners, and the untrimmed error at most 0.22%
+  (trim and regulation benches, `signoff sim`). The whole-IP bench still
+  puts its allowance outside the IP's pin, after the sense point, and so
+  still carries the strap's drop.
+
+21. Function bench over its CPU budget
+======================================
+
+With every word of the modes loaded through the register and a 20 mA window
+in the high range, the function bench first ran 99 us and took 310 to
+380 s a corner (`signoff sim`, one corner alone), about three times its
+former share of the CI's CPU budget. Its windows were packed closer, each
+still 9 us after the end of a load step, and the run ends at 82 us.

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 *> bench   regulation
-*> expect  error_pct     2.087  1%
+*> expect  error_pct     1.670  1%
 *> expect  vg_margin_mv  149.2  1%
 *> expect  vg_headroom_mv  204.8  1%
 
@@ -11,11 +11,12 @@
 *   The EA drives VG = 1.0 V + 40 (VFB - VREF) and the pass gives
 *   Ipass = 25 mS x (1.0 V - VG), so the loop holds
 *   Ipass = 1 S x (0.6 V - VOUT/2) = Iload + VOUT / 60k.
-*   core output     Vcore = (0.6 V - Iload) / (0.5 S + 1 / 60k)
-*   at the load     VOUT = Vcore - 0.5 Ohm x Iload, the strap allowance
-*   at 100 uA       1.19976 V - 0.05 mV = 1.19971 V                 = 0.024%
-*   at 10 mA        1.17996 V - 5 mV = 1.17496 V                    = 2.087%
-*   worst           10 mA                                           = 2.087%
+*   The divider senses the pin, so the strap allowance lies in the loop:
+*   at the pin      VOUT = (0.6 V - Iload) / (0.5 S + 1 / 60k)
+*   at 100 uA       1.19976 V                                       = 0.020%
+*   at 10 mA        1.17996 V                                       = 1.670%
+*   worst           10 mA                                           = 1.670%
+*   A divider on the core's side of the strap would give 2.087%.
 *   pass at 10 mA   Ipass = 10 mA + 1.17996 V / 60k                 = 10.0197 mA
 *   gate            VG = 1.0 V - 10.0197 mA / 25 mS                 = 0.59921 V
 *   margin          VG - F1 - 0.1 V = 0.59921 - 0.35 - 0.1          = 149.2 mV

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 *> bench   regulation
-*> expect  error_pct     2.087  1%
+*> expect  error_pct     1.670  1%
 *> expect  vg_margin_mv  none
 *> expect  vg_headroom_mv  204.8  1%
 *> log     vector xdut.xcore.xea.f1 is not available

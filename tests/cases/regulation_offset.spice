@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 *> bench   regulation
-*> expect  error_pct     1.309  1%
+*> expect  error_pct     1.313  1%
 *> expect  vg_margin_mv  149.2  1%
 *> expect  vg_headroom_mv  154.8  1%
 *> expect  error_noload_pct  1.330  1%
@@ -11,11 +11,10 @@
 * Hand calculation
 *   The loop of regulation_droop with 8 mV in series with VREF, so the output
 *   starts 16 mV high and the droop of 2 Ohm x Ipass brings it down.
-*   core output     Vcore = (0.608 V - Iload) / (0.5 S + 1 / 60k)
-*   at the load     VOUT = Vcore - 0.5 Ohm x Iload, the strap allowance
-*   at 100 uA       1.21576 V - 0.05 mV = 1.21571 V                 = 1.309%
-*   at 10 mA        1.19596 V - 5 mV = 1.19096 V                    = 0.753%
-*   worst           100 uA                                          = 1.309%
+*   at the pin      VOUT = (0.608 V - Iload) / (0.5 S + 1 / 60k)
+*   at 100 uA       1.21576 V                                       = 1.313%
+*   at 10 mA        1.19596 V                                       = 0.337%
+*   worst           100 uA                                          = 1.313%
 *   pass at 10 mA   Ipass = 10 mA + 1.19596 V / 60k                 = 10.0199 mA
 *   gate            VG = 1.0 V - 10.0199 mA / 25 mS                 = 0.59920 V
 *   margin          VG - F1 - 0.1 V = 0.59920 - 0.35 - 0.1          = 149.2 mV

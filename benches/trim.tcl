@@ -24,6 +24,10 @@ foreach {name value} [list SIGNOFF_TEMP $temp SIGNOFF_VDD $vdd] {
     }
 }
 
+# A mismatch sample is judged on the standard range's trimmed error alone,
+# so it skips the sweep of every code and the high range.
+set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+
 # The test conditions of the trim
 set test_temp   27
 set test_supply 1.8
@@ -37,6 +41,35 @@ proc code_lines {} {
     }
     join $lines \n
 }
+
+# The range and steps of every code at the corner, 1 mA
+set every_code "
+* Every code at the corner, 1 mA
+while index < 32
+  let code = index
+[code_lines]
+  op
+  let outputs\[index\] = v(vout)
+  echo \"code \$&index output \$&v(vout) V\"
+  let index = index + 1
+end
+
+let range_down_pct = (outputs\[16\] - outputs\[0\]) / outputs\[16\] * 100
+let range_up_pct = (outputs\[31\] - outputs\[16\]) / outputs\[16\] * 100
+let steps_pct = (outputs\[1,31\] - outputs\[0,30\]) / 1.2 * 100
+let step_min_pct = vecmin(steps_pct)
+let step_max_pct = vecmax(steps_pct)
+let code16_error_pct = (outputs\[16\] - 1.2) / 1.2 * 100
+print range_down_pct range_up_pct step_min_pct step_max_pct code16_error_pct"
+
+# The same trim in the high range
+set high_range "
+* The same trim in the high range, 200 uA to 20 mA
+alter vrange dc = $vdd
+dc iload 200u 20m 990u
+let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
+let high_trimmed_error_pct = vecmax(trimmed)
+print high_trimmed_error_pct"
 
 # One run holds the sample: only the supply, the load, the code and the
 # temperature change, by alter and option, never by reset.
@@ -91,23 +124,7 @@ let best_code = -1
 let best_error = 1
 let trim_target = 1.2
 
-* Every code at the corner, 1 mA
-while index < 32
-  let code = index
-[code_lines]
-  op
-  let outputs\[index\] = v(vout)
-  echo \"code \$&index output \$&v(vout) V\"
-  let index = index + 1
-end
-
-let range_down_pct = (outputs\[16\] - outputs\[0\]) / outputs\[16\] * 100
-let range_up_pct = (outputs\[31\] - outputs\[16\]) / outputs\[16\] * 100
-let steps_pct = (outputs\[1,31\] - outputs\[0,30\]) / 1.2 * 100
-let step_min_pct = vecmin(steps_pct)
-let step_max_pct = vecmax(steps_pct)
-let code16_error_pct = (outputs\[16\] - 1.2) / 1.2 * 100
-print range_down_pct range_up_pct step_min_pct step_max_pct code16_error_pct
+[expr {$sample ? "" : $every_code}]
 
 * Trim at test: the output at code 16 and the step from the two ends, then
 * the code nearest 1.2 V and its two neighbours. The loop senses the pin,
@@ -157,22 +174,20 @@ let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
 let trimmed_error_pct = vecmax(trimmed)
 print trimmed_error_pct
 
-* The same trim in the high range, 200 uA to 20 mA
-alter vrange dc = $vdd
-dc iload 200u 20m 990u
-let trimmed = abs(v(vout) - 1.2) / 1.2 * 100
-let high_trimmed_error_pct = vecmax(trimmed)
-print high_trimmed_error_pct
+[expr {$sample ? "" : $high_range}]
 .endc"]
 
 # Figures
-set range_down [need $values range_down_pct trim]
-set range_up   [need $values range_up_pct trim]
-puts [format "range_down_pct = %.4g" $range_down]
-puts [format "range_up_pct = %.4g" $range_up]
-puts [format "range_pct = %.4g" [expr {min($range_down, $range_up)}]]
-foreach name {step_min_pct step_max_pct code16_error_pct trim_code test_error_pct trimmed_error_pct
-        high_trimmed_error_pct} {
+set names {trim_code test_error_pct trimmed_error_pct}
+if {!$sample} {
+    set range_down [need $values range_down_pct trim]
+    set range_up   [need $values range_up_pct trim]
+    puts [format "range_down_pct = %.4g" $range_down]
+    puts [format "range_up_pct = %.4g" $range_up]
+    puts [format "range_pct = %.4g" [expr {min($range_down, $range_up)}]]
+    lappend names step_min_pct step_max_pct code16_error_pct high_trimmed_error_pct
+}
+foreach name $names {
     puts [format "%s = %.4g" $name [need $values $name trim]]
 }
 puts [format "target_v = %.6g" [need $values trim_target trim]]

@@ -87,7 +87,8 @@ between VSS and VIN.
      - Ground and substrate.
    * - RST_N
      - input
-     - Asynchronous reset, active low. Sets TRIM = 16 and RANGE = 0.
+     - Asynchronous reset, active low. Sets TRIM = 16 and RANGE = 0. Must be
+       held low until VIN has reached 1.62 V.
    * - SCK
      - input
      - Serial clock, up to 10 MHz. Data are taken on its rising edge.
@@ -173,15 +174,16 @@ as static levels, and the register sets them.
    * - yelcap_segment
      - VIN VG VOUT VSS RANGE
      - Second pass device, a copy of the first, joined to VG by a
-       transmission gate and held off by a weak pull-up to VIN. The switch
-       gates move over about 1 us, so a range change reaches the loop as a
-       slow step. Schematic only.
+       transmission gate and held off by a weak pull-up to VIN. Its gate
+       moves between VIN and VG over about 0.5 us, so a range change reaches
+       the loop as a slow step. Drawn, 90.26 x 90.37 um.
    * - yelcap_div
      - VIN VOUT VFB VSS TRIM0 to TRIM4
      - res_high_po 2:1 string of 60 kOhm with a fine section of 32 equal
        units across its middle, a binary tree of 62 lvt switches from the
        taps to VFB, a 0.66 pF MIM from VOUT to the section, and a standing
-       load of about 36 kOhm. Schematic only.
+       load of about 36 kOhm. Its VOUT is the core's VSENSE, a line of its
+       own to the VOUT pin. Drawn, 275.33 x 98.97 um.
    * - yelcap_ctrl
      - VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE
      - SystemVerilog register (rtl/yelcap_ctrl.sv) synthesised by Yosys
@@ -284,6 +286,10 @@ The drawn cells, plotted by Magic from the layout scripts (``make plots``).
 .. image:: yelcap_ea_layout.png
 
 .. image:: yelcap_pass_layout.png
+
+.. image:: yelcap_segment_layout.png
+
+.. image:: yelcap_div_layout.png
 
 7. Verilog-A model
 ==================

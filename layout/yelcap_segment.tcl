@@ -85,7 +85,8 @@ proc bank {x0 y0} {
 
 # The switches as single-finger devices in a row, since the kit's generator
 # alternates the gate contacts of a short multi-finger device between its
-# ends, which a row's stubs cannot reach
+# ends, which a row's stubs cannot reach. Fingers of 15 um keep the count,
+# and so every simulation of the core, small.
 proc fingers {name count w l pitch x gate} {
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
@@ -112,6 +113,7 @@ proc build {} {
 
     set nmos_bottom [expr {$bank_top + 1.5}]
     set cursor [expr {$nmos_bottom + 1.0}]
+    set straps {}
 
     # MOS capacitor on JOIN, then the nfet switch, then the inverters
     set gates {JOIN}
@@ -120,11 +122,15 @@ proc build {} {
     row ncap nfet_01v8 $y $gates $sd [list \
         [list XMCN 15 8 3 $xc {JOIN JOIN JOIN} {VSS VSS VSS VSS}]]
 
+    lappend straps [expr {$cursor + 0.4}]
+    set cursor [expr {$cursor + 1.4}]
     set gates {JOIN}
     set sd    {GATE VG}
-    lassign [stack $cursor n 5 $gates $sd] y cursor
-    row nswitch n $y $gates $sd [fingers XMTN 12 5 0.15 1.4 $xc JOIN]
+    lassign [stack $cursor n 15 $gates $sd] y cursor
+    row nswitch n $y $gates $sd [fingers XMTN 4 15 0.15 1.4 $xc JOIN]
 
+    lappend straps [expr {$cursor + 0.4}]
+    set cursor [expr {$cursor + 1.4}]
     set gates {RANGE RANGE_N}
     set sd    {VSS RANGE_N RANGE_BUF}
     lassign [stack $cursor nfet_01v8 0.42 $gates $sd] y cursor
@@ -136,6 +142,7 @@ proc build {} {
     set ring_left  [expr {$xc - $ring_half}]
     set ring_right [expr {$xc + $ring_half}]
     ring $ring_left $nmos_bottom $ring_right $nmos_top psd psc
+    foreach y $straps { tap_strip $y $ring_left $ring_right psd psc }
     lappend rings VSS $ring_right {ncap nswitch nlogic}
 
     # -----------------------------------------------------------------------
@@ -158,8 +165,8 @@ proc build {} {
     set cursor [expr {$cursor + 1.4}]
     set gates {JOIN_N}
     set sd    {VG GATE}
-    lassign [stack $cursor pfet_01v8 5 $gates $sd] y cursor
-    row pswitch pfet_01v8 $y $gates $sd [fingers XMTP 24 5 0.25 1.2 $xc JOIN_N]
+    lassign [stack $cursor pfet_01v8 15 $gates $sd] y cursor
+    row pswitch pfet_01v8 $y $gates $sd [fingers XMTP 8 15 0.25 1.2 $xc JOIN_N]
 
     lappend straps [expr {$cursor + 0.4}]
     set cursor [expr {$cursor + 1.4}]

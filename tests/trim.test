@@ -166,6 +166,20 @@ test low-range-trimmed {high range trimmed error, worst at 20 mA} -body {
     list [expr {$worst > $other}] [near [dict get $low_values high_trimmed_error_pct] $worst 2e-3]
 } -result {1 1}
 
+# A mismatch sample skips the sweep of every code and the high range, and
+# trims as a nominal run does
+set sample [run_bench sample -0.011 1e-4 {SIGNOFF_SEED 7}]
+set sample_values [figures [lindex $sample 1]]
+
+test sample-runs {a sample prints the trim's figures alone} -body {
+    list [lindex $sample 0] [lsort [dict keys $sample_values]]
+} -result {0 {target_v test_error_pct trim_code trimmed_error_pct}}
+
+test sample-trimmed {a sample trims as a nominal run} -body {
+    list [dict get $sample_values trim_code] \
+        [near [dict get $sample_values trimmed_error_pct] [dict get $high_values trimmed_error_pct] 1e-3]
+} -result {22 1}
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------

@@ -140,14 +140,17 @@ swing between VSS and VIN.
 | VOUT | output | regulated 1.2 V rail, with the 100 pF MIM decoupling beside it |
 | VREF | input | 0.6 V reference, into an lvt PMOS gate (no DC current) |
 | VSS | ground | ground and substrate |
-| RST_N | input | asynchronous reset, active low, to TRIM = 16 and RANGE = 0 |
+| RST_N | input | asynchronous reset, active low, to TRIM = 16 and RANGE = 0; must be held low until VIN has reached 1.62 V |
 | SCK | input | serial clock, up to 10 MHz, data taken on the rising edge |
 | SDI | input | serial data, most significant bit first |
 | LE | input | latch enable: a rising SCK edge with LE high copies the word to the analog blocks |
 | SDO | output | serial data out for a chain, launched on the falling edge of SCK |
 
 A word is loaded with six rising SCK edges with LE low and latched by a
-seventh with LE high, so the analog blocks never see a partial word.
+seventh with LE high, so the analog blocks never see a partial word. The
+register has no power-on reset of its own, so RST_N must be held low until
+VIN has reached 1.62 V. With RST_N high through the ramp the flip-flops
+power up in an unknown state, and the output can sit 3% off.
 
 | Bits | Name | Reset | Function |
 | --- | --- | --- | --- |
@@ -159,23 +162,27 @@ seventh with LE high, so the analog blocks never see a partial word.
 The five analog leaves are xschem schematics and form `yelcap_core`
 (`spice/yelcap_core.spice`, hand-written). The register is SystemVerilog,
 synthesised by Yosys onto the kit's sky130_fd_sc_hd cells and written as SPICE
-over the kit's cell netlists by `flow/netlist.tcl`. The error amplifier and
-the first pass cell are also drawn.
+over the kit's cell netlists by `flow/netlist.tcl`. Every analog leaf but the
+bias generator is also drawn.
+
+The divider takes its top from VSENSE, a line of its own that lands on the
+VOUT pin, so the loop holds the pin and the output straps lie inside it. The
+top level ties VSENSE to VOUT; the core's benches put the 0.5 Ohm strap
+allowance between the core's VOUT and the pin, where VSENSE joins.
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
 | yelcap | VIN VOUT VREF VSS RST_N SCK SDI LE SDO | top level: yelcap_core and yelcap_ctrl |
-| yelcap_core | VIN VOUT VREF VSS TRIM0 to TRIM4 RANGE | the five analog leaves |
+| yelcap_core | VIN VOUT VSENSE VREF VSS TRIM0 to TRIM4 RANGE | the five analog leaves |
 | yelcap_bias | VIN VSS VBP VBN | beta-multiplier current generator (res_high_po Rs) with start-up |
 | yelcap_ea | VIN VSS VBP VBN VREF VFB VOUT VG | lvt PMOS-input folded cascode with a transient boost sensing VOUT |
 | yelcap_pass | VIN VG VOUT VSS | pfet_01v8 pass device, 720 um at L = 0.18 um in 72 fingers, Cc (cap_mim_m3_1) and Rz (res_high_po) |
-| yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate whose gates move over about 1 us, held off by a weak pull-up |
+| yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate and held off by a weak pull-up; its gate moves between VIN and VG over about 0.5 us |
 | yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; written by `xschem/yelcap_div.tcl` |
 | yelcap_ctrl | VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE | `rtl/yelcap_ctrl.sv`, 26 cells (13 flip-flops) |
 
-The second pass segment is its own leaf, beside the drawn yelcap_pass, so
-that every row keeps simulating the extracted first segment and its
-compensation until the two-segment cell is drawn.
+The second pass segment is its own leaf, beside yelcap_pass, so that the
+first pass cell's layout, LVS and extraction stand as they were.
 
 With no load the pass device carries the divider's 20 uA and the standing
 load's 33 uA (at tt), which keeps the loop's margin with no load at or above

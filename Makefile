@@ -11,13 +11,14 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
+CHECKS   := check-measures check-straps check-poles check-trim check-netlist check-rtl
 
 MODEL    := build/model/yelcap.osdi
 FIT      := build/model/fit
 CORNERS  := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
 .PHONY: all netlists layout model ctrl plots sim crossings curves model-curves gnuplot poles rejection stability \
-        check test clean
+        check $(CHECKS) test clean
 
 all: netlists layout model ctrl
 
@@ -166,19 +167,35 @@ poles: $(MODEL) netlists layout
 
 # Known-answer tests of the bench measurements, the trim bench, the strap
 # calculation, the pole calculator and the register's netlister, and the
-# register's RTL bench
-check:
+# register's RTL bench, each its own target so that make -j runs them
+# side by side
+check: $(CHECKS)
+
+check-measures:
 	tclsh tests/measures.tcl
+
+check-straps:
 	tclsh tests/straps.test
+
+check-poles:
 	tclsh tests/poles.test
+
+check-trim:
 	tclsh tests/trim.test
+
+check-netlist:
 	tclsh tests/netlist.test
+
+check-rtl:
 	@mkdir -p build/ctrl
 	iverilog -g2012 -Wall -Wno-timescale -o build/ctrl/yelcap_ctrl_tb.vvp rtl/yelcap_ctrl.sv tests/yelcap_ctrl_tb.sv
 	vvp -n build/ctrl/yelcap_ctrl_tb.vvp
 
-# Sign-off of every configuration, then the open items
-test: check netlists layout model ctrl
+# The tests and the builds side by side, then the sign-off of every
+# configuration, one after another since each uses every core, and then
+# the open items
+test:
+	@$(MAKE) --no-print-directory -j$(JOBS) check netlists layout model ctrl
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

@@ -9,10 +9,10 @@ Yelcap loop bench
 .param code=16
 .param range=0
 .csparam nominal_out={1.2 * (1 + 0.0019 * (code - 16))}
-.param inject_fb_v=0
-.param inject_fb_i=0
-.param inject_vg_v=0
-.param inject_vg_i=0
+
+* The kit's mismatch switch, set in the mismatch samples. They skip the
+* gm1 fixture, which draws a sample of its own and judges nothing.
+.csparam mismatch_run={MC_MM_SWITCH}
 
 * Supply and reference
 Vsupply vsrc 0 {vdd}
@@ -29,10 +29,10 @@ Xcontrols vin 0 trim0 trim1 trim2 trim3 trim4 range core_controls code={code} ra
 
 * Probes, each a 0 V source in the loop and a current injection beside it.
 * The VG probe also opens the boost path from VOUT through the EA.
-Vprobe_fb vfb vfb_amp dc 0 ac {inject_fb_v}
-Iprobe_fb 0 vfb dc 0 ac {inject_fb_i}
-Vprobe_vg vg_amp vg dc 0 ac {inject_vg_v}
-Iprobe_vg 0 vg_amp dc 0 ac {inject_vg_i}
+Vprobe_fb vfb vfb_amp dc 0 ac 0
+Iprobe_fb 0 vfb dc 0 ac 0
+Vprobe_vg vg_amp vg dc 0 ac 0
+Iprobe_vg 0 vg_amp dc 0 ac 0
 
 * Core rail
 Xdec  vout 0 core_decap
@@ -40,8 +40,7 @@ Iload vout 0 {iload}
 
 * EA transconductance fixture on nodes of its own, so that the loop sees
 * the IP alone. Its supply, reference, VOUT and VG are held at the loop's
-* operating point. Under mismatch the fixture draws its own sample, so its
-* gm1 is not that of the loop's EA.
+* operating point.
 Vin_gm   vin_gm 0 dc {vdd}
 Xref_gm  vref_gm 0 ref_source
 Xbias_gm vin_gm 0 vbp_gm vbn_gm yelcap_bias
@@ -63,26 +62,23 @@ set vg_op = $&v(vg)
 set vout_op = $&v(vout)
 set vin_op = $&v(vin)
 
-* Voltage, then current injection at VFB
-alterparam inject_fb_v = 1
-reset
+* Voltage, then current injection at VFB. The sources are altered in
+* place: a reset would rebuild the whole netlist for each analysis.
+alter vprobe_fb ac = 1
 ac dec 40 10 1g
 set fb_voltage_run = $curplot
-alterparam inject_fb_v = 0
-alterparam inject_fb_i = 1
-reset
+alter vprobe_fb ac = 0
+alter iprobe_fb ac = 1
 ac dec 40 10 1g
 set fb_current_run = $curplot
 
 * The same at VG
-alterparam inject_fb_i = 0
-alterparam inject_vg_v = 1
-reset
+alter iprobe_fb ac = 0
+alter vprobe_vg ac = 1
 ac dec 40 10 1g
 set vg_voltage_run = $curplot
-alterparam inject_vg_v = 0
-alterparam inject_vg_i = 1
-reset
+alter vprobe_vg ac = 0
+alter iprobe_vg ac = 1
 ac dec 40 10 1g
 
 * Loop gain at each break from its two injections (Tian's method)
@@ -127,16 +123,17 @@ end
 print pm_deg
 
 * EA transconductance at 10 kHz, loop probes off
-alterparam inject_vg_i = 0
-reset
-alter vin_gm dc = $vin_op
-alter vout_gm dc = $vout_op
-alter vfb_gm dc = $vfb_op
-alter vg_gm dc = $vg_op
-alter vfb_gm ac = 1
-ac lin 1 10k 10k
-let gm1_us = mag(i(vg_gm)) * 1e6
-print gm1_us
+if mismatch_run = 0
+  alter iprobe_vg ac = 0
+  alter vin_gm dc = $vin_op
+  alter vout_gm dc = $vout_op
+  alter vfb_gm dc = $vfb_op
+  alter vg_gm dc = $vg_op
+  alter vfb_gm ac = 1
+  ac lin 1 10k 10k
+  let gm1_us = mag(i(vg_gm)) * 1e6
+  print gm1_us
+end
 .endc
 
 .end

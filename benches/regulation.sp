@@ -12,7 +12,8 @@ Yelcap regulation bench
 .csparam load_scale={1 + range}
 
 * The kit's mismatch switch, set in the mismatch samples, which skip the
-* line sweeps: those write the datasheet's curve and judge nothing.
+* no-load point and the line sweeps: those are printed or drawn in the
+* datasheet and judge nothing.
 .csparam mismatch_run={MC_MM_SWITCH}
 
 * Supply and reference
@@ -55,10 +56,12 @@ let vg_headroom_mv = gate_headroom[0] * 1000
 print vg_headroom_mv
 
 * Error with no load, printed only
-alter iload dc = 0
-op
-let error_noload_pct = (v(vout) - 1.2) / 1.2 * 100
-print error_noload_pct
+if mismatch_run = 0
+  alter iload dc = 0
+  op
+  let error_noload_pct = (v(vout) - 1.2) / 1.2 * 100
+  print error_noload_pct
+end
 
 * Line regulation at full and lightest load. It runs after the last figure,
 * since it leaves iload altered.

@@ -213,8 +213,9 @@ one 12-finger device and MTP as one 24-finger device. At L = 0.15 and
 both ends in turn, so the row's gate stubs, which reach only the upper
 contacts, met the neighbouring contacts: 191 metal1 spacing errors in
 KLayout's deck (`signoff run signoff/yelcap_segment.toml --only drc`).
-Each switch is now a row of single-finger devices (12 of 5 um and 24 of
-5 um), which LVS merges back into the schematic's widths.
+Each switch is now a row of single-finger devices, which LVS merges back
+into the schematic's widths: 12 and 24 fingers of 5 um at first, 4 and 8 of
+15 um since note 21.
 
 18. Via pads beside the next stub
 =================================
@@ -258,11 +259,27 @@ the standard range (5.05 mA).
   puts its allowance outside the IP's pin, after the sense point, and so
   still carries the strap's drop.
 
-21. Function bench over its CPU budget
-======================================
+21. CI over its time budget
+===========================
 
-With every word of the modes loaded through the register and a 20 mA window
-in the high range, the function bench first ran 99 us and took 310 to
-380 s a corner (`signoff sim`, one corner alone), about three times its
-former share of the CI's CPU budget. Its windows were packed closer, each
-still 9 us after the end of a load step, and the run ends at 82 us.
+With the segment and divider drawn, every row simulating them extracted,
+and the function bench loading every word of the modes, the first CI run on
+a clean clone took 35 min 43 s and 14,284 CPU seconds, against a budget of
+25 minutes and 9,000 s. The extracted segment was the main cost: each of
+its 127 devices is its own instance, where the schematic had one for each
+multi-finger device, and the regulation and loop benches at tt took 164 s
+against 102 s with the segment's schematic (`signoff sim`, one job). The
+trim bench took 3,351 s over its 55 runs. Three changes, none of which
+moves a row's meaning:
+
+- ngspice's KLU solver for every bench of yelcap.toml and the crossings
+  (no bench runs .noise, which KLU breaks);
+- the segment's switches in fingers of 15 um (4 for MTN, 8 for MTP) in place
+  of 5 um, so the segment has 103 devices;
+- the trim bench's mismatch samples skip the sweep of every code and the
+  high range, since only the standard range's trimmed error is judged in
+  them.
+
+The regulation and loop benches at tt then took 112 s. The function bench
+was also shortened from 99 to 82 us, its windows packed closer, each still
+9 us after the end of a load step.

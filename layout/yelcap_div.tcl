@@ -38,7 +38,6 @@ set fine_pitch [expr {$fine_span + $fine_gap}]
 # Coarse string, section and standing load: 1.41 um units side by side
 set coarse_w     1.41
 set coarse_l     30.3
-set section_l    10.4
 set coarse_pitch 3.0
 
 set switch_w 2
@@ -59,7 +58,6 @@ foreach net $spine_order {
 # along x. Returns the centres of its two end contacts.
 proc resistor {name w l x y {laid 0}} {
     set width [string map {. p} [format %.2f $w]]
-    if {[string index $width 0] eq "0"} { set width 0[string range $width 1 end] }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__res_high_po_$width $name w $w l $l guard 0
     set span [expr {$l + 4.16}]
@@ -146,7 +144,7 @@ proc channel {name side y0 terminals spine_nets} {
 
 proc build {} {
     global cell gds_file plot_file plot_width fine_units fine_w fine_l fine_span fine_gap \
-        fine_pitch coarse_w coarse_l section_l coarse_pitch switch_w switch_l spine_x \
+        fine_pitch coarse_w coarse_l coarse_pitch switch_w switch_l spine_x \
         spine_order spine_x0 spines track_pitch stub_width
 
     set rings {}

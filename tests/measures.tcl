@@ -150,29 +150,35 @@ proc write_deck {case run_dir} {
 # Runs
 # ---------------------------------------------------------------------------
 
-proc run_deck {run_dir} {
+# Every deck at once, a few at a time, each leaving its log and exit status
+proc run_decks {run_dirs} {
     global run_limit
-
-    set log  [file join $run_dir run.log]
-    set here [pwd]
-    cd $run_dir
-    set failed [catch {exec timeout $run_limit ngspice -b deck.sp >& $log} message options]
-    cd $here
-
-    set status 0
-    if {$failed} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error "cannot run ngspice: $message"
-        }
-        switch -- $code {
-            124     { error "ngspice ran over $run_limit s" }
-            126     -
-            127     { error "cannot run ngspice: [string trim [fileutil::cat $log]]" }
-            default { set status $code }
-        }
+    set jobs [exec nproc]
+    set list [file join [file dirname [lindex $run_dirs 0]] decks.txt]
+    fileutil::writeFile $list [join $run_dirs \n]\n
+    set script "cd \"\$1\" && timeout $run_limit ngspice -b deck.sp > run.log 2>&1; echo \$? > status"
+    if {[catch {exec xargs -P $jobs -I @ sh -c $script sh @ < $list} message]} {
+        error "cannot run the decks: $message"
     }
-    return [list $status [fileutil::cat $log]]
+}
+
+proc deck_result {run_dir} {
+    global run_limit
+    set log [file join $run_dir run.log]
+    set status_file [file join $run_dir status]
+    if {![file readable $status_file]} {
+        error "ngspice left no exit status"
+    }
+    set code [string trim [fileutil::cat $status_file]]
+    switch -- $code {
+        124     { error "ngspice ran over $run_limit s" }
+        126     -
+        127     { error "cannot run ngspice: [string trim [fileutil::cat $log]]" }
+    }
+    if {![string is integer -strict $code]} {
+        error "unparsed exit status $code"
+    }
+    return [list $code [fileutil::cat $log]]
 }
 
 # Measure lines may carry their window after the value, as from= to= or at=
@@ -273,32 +279,52 @@ if {[llength $paths] == 0} {
     incr failures
 }
 
+# Decks first, then every run side by side, then the verdicts. A case that
+# cannot run fails, even one that expects no figure.
+set cases {}
+set run_dirs {}
 foreach path $paths {
     set name    [file rootname [file tail $path]]
     set run_dir [file join $work $name]
-    set start   [clock milliseconds]
     file mkdir $run_dir
-
-    # A case that cannot run fails, even one that expects no figure
     if {[catch {
         set case [read_case $path]
         write_deck $case $run_dir
-        lassign [run_deck $run_dir] status log
-        judge $case $status $log
+    } message]} {
+        dict set cases $name [list error $message]
+    } else {
+        dict set cases $name [list case $case]
+        lappend run_dirs $run_dir
+    }
+}
+
+set start [clock milliseconds]
+if {[llength $run_dirs] > 0} {
+    run_decks $run_dirs
+}
+set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+dict for {name entry} $cases {
+    lassign $entry kind value
+    if {$kind eq "error"} {
+        set outcome [list 0 $value]
+    } elseif {[catch {
+        lassign [deck_result [file join $work $name]] status log
+        judge $value $status $log
     } outcome]} {
         set outcome [list 0 $outcome]
     }
     lassign $outcome passed notes
 
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set verdict [expr {$passed ? "PASS" : "FAIL"}]
-    puts [format "%s  %-*s  %5.1f s  %s" $verdict $width $name $seconds $notes]
+    puts [format "%s  %-*s  %s" $verdict $width $name $notes]
     if {$passed} {
         incr passes
     } else {
         incr failures
     }
 }
+puts [format "runs took %.1f s" $seconds]
 
 if {$failures > 0} {
     puts "runs kept in $work"

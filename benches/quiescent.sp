@@ -18,7 +18,8 @@ Xdut  vin vout vref 0 regulator range={range}
 Xdec  vout 0 core_decap
 
 .control
-tran 2n 40u
+* Steps of at most 20 ns, as in the start-up bench
+tran 2n 40u 0 20n
 
 * Averaged after start-up, and only while the output holds within 2%
 meas tran supply_current avg i(vsupply) from=30u to=40u

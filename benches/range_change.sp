@@ -37,7 +37,8 @@ Iload vout 0 10m
 
 .control
 save v(vout)
-tran 2n 100u
+* Steps of at most 10 ns; the truncation error shortens them at the edges
+tran 2n 100u 0 10n
 
 * Settled output before each edge
 meas tran vpre_up   find v(vout) at=9.9u

@@ -20,7 +20,9 @@ Xdec  vout 0 core_decap
 Rload vout 0 {1.2 / iload}
 
 .control
-tran 2n 40u
+* Steps of at most 20 ns; the truncation error shortens them where the
+* output moves
+tran 2n 40u 0 20n
 
 * Last entry into the 2% band of the final value, from the start of the ramp
 meas tran vfinal avg v(vout) from=38u to=40u

@@ -437,24 +437,31 @@ Each view is built from source by make.
 
 Place the 100 pF of MIM decoupling beside VOUT and keep the strap from the
 pass cells to it and from the supply to VIN each below 0.5 Ohm, the
-allowance that every bench judging VOUT carries. The pass cell's straps are
-0.26 Ohm at 105 C.
+allowance that every bench judging VOUT carries. Each pass cell's straps
+are 0.26 Ohm at 105 C. Route the divider's VSENSE on its own line to the
+point of the VOUT pin where the rail is delivered: the loop then holds that
+point, and the strap's drop lies inside the loop.
 
 Drive VREF from a source of about 2 kOhm or less. The benches use 2 kOhm
 with 2 pF. Offset and noise of the reference pass to VOUT times two.
 
-Hold RST_N low while VIN ramps, or load a word before use: the register has
-no power-on reset of its own. After reset the part is the untrimmed
-standard range. To trim, measure VOUT at code 16 with 1 mA of load at 27 C
-and 1.8 V, estimate the step from codes 0 and 31, and take the code nearest
-1.2 V plus 2.0 mV, the strap allowance's drop from the middle of the load
-range to the test load, after trying its two neighbours. The trimmed error
-over 100 uA to 10 mA then stays within 0.5% at every corner and in the 50
-mismatch samples at slow_cold.
+RST_N must be held low until VIN has reached 1.62 V: the register has no
+power-on reset of its own, and with RST_N high through the ramp its
+flip-flops power up in an unknown state, which can leave the output 3% off.
+After reset the part is the untrimmed standard range. To trim, measure VOUT
+at code 16 with 1 mA of load at 27 C and 1.8 V, estimate the step from codes
+0 and 31, and take the code nearest 1.2 V after trying its two neighbours.
+The same code serves both ranges: the trimmed error stays within 0.23%
+over 100 uA to 10 mA and over 200 uA to 20 mA at every corner, and within
+0.18% in the 50 mismatch samples at slow_cold (trim bench, CI run of
+section 5).
 
-The range may be changed under load. The switch joins or releases the
-second segment over about 1 us, and at 10 mA the output moves by at most
-45 mV and is back within 3% in at most 0.49 us.
+The range may be changed under load. The switch's drive takes 0.24 to
+0.46 us to cross half the supply, the segment's gate then reaches VG over
+about 0.5 us and returns to VIN over 0.45 to 0.96 us (a check of the
+extracted segment with VG held, at tt, slow_hot and fast_cold), and at
+10 mA the output moves by at most 46 mV and is back within 3% in at most
+0.51 us.
 
 The loop holds at least 45 degrees of phase margin down to no load in both
 ranges at the five corners (51.1 degrees in the standard range and

@@ -482,3 +482,98 @@ otherwise.
        its run; .ci/run prints its total and CPU time; the characteristics
        generator appends "(stretch)" only where the row's words lack it.
      - the documents and the CI log
+
+7. Review of the modes as built
+===============================
+
+The trimmed divider, the second segment and the register, as landed with
+every row met and only the EA and first pass cell drawn, were read again as
+at a design review, with small decks on the kit and the README's two
+commands tried on a fresh clone. The findings R39 to R45 are answered
+below; R46 and R47 belong to the register's place and route. Figures come
+from the CI run named in the README, with the segment and divider drawn
+and extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The whole-IP bench loaded 000000 and 100000 only, so TRIM0 to TRIM3
+       and RANGE were never driven high through the register, and a stuck
+       or swapped output passed every whole-IP row.
+     - serious
+     - The function bench loads four words through the register at
+       transistor level: code 0, code 13 with RANGE = 0 (011010), code 16
+       in the high range (100001) and the nominal word, then shifts the last
+       one out with no latch. 1 us after each latch it reads the six outputs
+       at the core's pins, each within 10% of VIN or VSS (24 levels), and it
+       reads every word back on SDO (30 bits), so ones and zeros pass all
+       six stages. It judges the output at 20 mA in the high range (at most
+       1.05%, fast_hot). The run ends at 82 us, and the locked rows keep
+       their windows at code 16 in the standard range.
+     - rows function_readback, function_outputs, function_high,
+       function_trim_fall, function and function_typical at the five
+       corners; measure case function_trim_readback
+   * - R40
+     - With RST_N high while VIN ramps the flip-flops power up unknown, and
+       the datasheet offered loading a word as an alternative.
+     - serious
+     - The README's pin table and the datasheet's pins and application
+       notes say that RST_N must be held low until VIN has reached 1.62 V,
+       and the alternative is gone. The function bench holds RST_N low
+       through the 10 us ramp and releases it at 11 us.
+     - the function bench's ramp; the datasheet
+   * - R41
+     - The trimmed error was judged in the standard range only, while the
+       strap allowance drops 10 mV at 20 mA in the high range.
+     - minor
+     - A project row, high_trimmed_error, first read 0.59 to 0.67%. A
+       target between both ranges balanced them at 0.53% each, so the
+       standard range failed too (attempt 1, failure note 20). The divider
+       now senses the output on its own line at the VOUT pin (VSENSE), so
+       the straps lie inside the loop, and the trim aims at 1.2 V (attempt
+       2). The high range's trimmed error is then at most 0.222%, the
+       standard range's 0.221% and 0.172% in the mismatch samples.
+     - rows high_trimmed_error, trimmed_error and trimmed_error_mismatch;
+       tests high-range-trimmed, low-range-trimmed and sample-trimmed in
+       tests/trim.test
+   * - R42
+     - The quiescent current was published at tt alone.
+     - minor
+     - The datasheet's application notes give it at the five corners in
+       both ranges from a named run.
+     - the datasheet
+   * - R43
+     - The loop bench's gm1 fixture hung on the loop's VIN, VREF and VOUT,
+       adding its boost capacitor to VOUT and its input gate to VREF.
+     - minor
+     - The fixture has its own supply, reference, VOUT, VFB and VG nodes,
+       with supply, VOUT, VFB and VG held at the loop's operating point. The
+       margins moved by less than 0.5 deg.
+     - rows phase_margin, phase_margin_light and the high range's margins
+   * - R44
+     - Three notes disagreed with the circuit: the range switch's timing,
+       MCN's inversion and the VFB pole.
+     - minor
+     - Checked with the extracted segment alone, VG held, at tt, slow_hot
+       and fast_cold: JOIN crosses half the supply 0.24 to 0.46 us after
+       RANGE, the segment's gate reaches VG over about 0.5 us and returns to
+       VIN over 0.45 to 0.96 us. MCN's source and drain are on VSS, so it is
+       inverted once JOIN passes Vtn. The divider bench on the drawn
+       divider, into the EA's 0.16 pF, puts the VFB pole at 89 MHz or more
+       (slow_hot, code 16). The schematics, README and datasheet say so.
+     - the schematics and datasheet; row vfb_pole of yelcap_div.toml
+   * - R45
+     - `make sim` stopped on a fresh clone, since it did not build the
+       layouts that every row needs.
+     - serious
+     - `make sim` builds the netlists, layouts, model and register first.
+       The README's two commands were run on a fresh clone with an empty
+       HOME before this landing.
+     - `make sim` and `make test` on a fresh clone

@@ -201,14 +201,27 @@ the area is the figure that the LVS check of the CI run above reports
 | --- | --- | --- | --- |
 | yelcap_ea | 85.39 x 144.66 um | 12,352 um2 | input pair in common centroid (rows ABBAABBAAB over BAABBAABBA) in an n-well of its own tied to TAIL, a dummy at each row end; tail, mirror load interdigitated in finger pairs, PMOS cascodes, MB1 and MB4 in the VIN well; folding sinks interdigitated with the two boost units at the middle, a dummy at each end |
 | yelcap_pass | 116.14 x 57.20 um | 6,643 um2 | 72 fingers in four rows under stacked metal straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C, printed by the script, at most 0.5 Ohm); Cc with its bottom plate on VOUT; Rz beside the gate bus |
+| yelcap_segment | 90.26 x 113.17 um | @SEGAREA@ um2 | the pass array of yelcap_pass under the same straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C), its own gate bus; beside it, in a p-tap ring, the MOS capacitor on JOIN, the lvt switch MTN (4 fingers of 15 um) and the inverters, and in the VIN well the buffer, the pull-up, the pfet switch MTP (8 fingers of 15 um) and the MOS capacitor on JOIN_N; RJ and RJN as four 55 um res_high_po units each in a bank |
+| yelcap_div | 275.33 x 98.97 um | @DIVAREA@ um2 | fine string of 32 units end to end with a dummy at each end, the tap tree in one row in its own order under it, so that every node of the tree is local; the coarse string in one row as U L L U, section, U L L U with a dummy at each end, then the standing load; the complements of the trim bits; the 0.66 pF MIM beside the spines |
 
-yelcap_bias, yelcap_segment and yelcap_div are not drawn yet and are
-simulated from their schematics with estimated wire loads; the register is
-not placed and routed yet. Both stand in `signoff/pending`.
+yelcap_bias is not drawn yet and is simulated from its schematic with
+estimated wire loads; the register is not placed and routed yet. Both stand
+in `signoff/pending`.
+
+The segment's and divider's own configurations add one row each on the
+block alone: the switch and segment gate's time constant with the segment
+joined (at most 1 ns, the plan's "well under 1 ns"; @SEGTAU@ ns at
+slow_hot and 100 uA), and the VFB pole of the divider and tap tree into the
+EA's input (at least 19 MHz, the pole before the trim; @DIVPOLE@ MHz at
+slow_hot, code 16).
 
 ![yelcap_ea layout](doc/yelcap_ea_layout.png)
 
 ![yelcap_pass layout](doc/yelcap_pass_layout.png)
+
+![yelcap_segment layout](doc/yelcap_segment_layout.png)
+
+![yelcap_div layout](doc/yelcap_div_layout.png)
 
 The plots are made by `make plots`, which runs each script under a virtual X
 server (Debian's xvfb) so that Magic's `plot pnm` has its colours, and turns
@@ -232,15 +245,17 @@ beside the transistors. The pole calculator is
 
 ## 5. Use
 
-`make sim` netlists the schematics, synthesises the register into build/
-and runs every bench at the typical corner, printing the table. `make
-layout` runs the Magic scripts, `make model` compiles the model and `make
-ctrl` builds the register's SPICE netlist. `make test` runs `make check`
-(the known-answer tests of the bench measurements, the trim bench, the
-strap resistance, the pole calculator and the register's netlister, and the
-register's RTL bench in Icarus), builds the netlists, the layouts, the model
-and the register, then runs `signoff run` whole on each configuration in
-signoff/, and prints the open items.
+`make sim` netlists the schematics, draws the layouts, compiles the model,
+synthesises the register into build/ and runs every bench at the typical
+corner, printing the table (about 7 minutes on 8 cores, most of it the
+whole-IP function bench). `make layout` runs the Magic scripts, `make
+model` compiles the model and `make ctrl` builds the register's SPICE
+netlist. `make test` runs `make check` (the known-answer tests of the bench
+measurements, the trim bench, the strap resistance, the pole calculator and
+the register's netlister, and the register's RTL bench in Icarus) beside the
+builds of the netlists, the layouts, the model and the register, then runs
+`signoff run` whole on each configuration in signoff/, and prints the open
+items.
 
 ```
 make sim

@@ -94,9 +94,9 @@ CROSSINGS := $(shell awk '/^\[\[corner\]\]/ { corner = 1; next } \
 
 crossings: netlists layout ctrl
 	@mkdir -p build/crossings
-	{ sed 's/"yelcap_div"\]/"yelcap_div", "yelcap_ctrl"]/' signoff/yelcap_crossings.toml; \
+	{ sed -e 's/"yelcap_div"\]/"yelcap_div", "yelcap_ctrl"]/' \
+	      -e '/^\[spice\]/a include = ["$(CTRL_CELLS)"]' signoff/yelcap_crossings.toml; \
 	  printf '\n[[cell]]\nname = "yelcap_ctrl"\nschematic = "build/ctrl/yelcap_ctrl.spice"\n'; \
-	  printf '\n[spice]\ninclude = ["$(CTRL_CELLS)"]\n'; \
 	  for bench in function loadstep startup; do \
 	    printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; \
 	  done; } > build/crossings/transient.toml

@@ -72,11 +72,11 @@ their wiring capacitance, and the schematic bias generator and divider.
 
 CI runs the regulation, loop, nulling and bias benches at the eight crossings
 with the specification's limits (`signoff run signoff/yelcap_crossings.toml`).
-The run of 2026-12-25 on commit dc6aff9, whose cells and benches commit
-5f2a8f6 recorded, ended in SIGNOFF PASS, in 54 s. That design had no trim,
-no second segment, no standing load and no strap allowance in the benches
-other than dropout; every landing since reruns these rows in CI, and the
-README gives the latest verdict.
+The figures below come from its run by .ci/run on a clean clone of commit
+878b234 on 2026-12-26, which ended in SIGNOFF PASS in 102 s. The cells are
+the extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the
+schematic bias generator, and the divider senses the output at the pin,
+behind the 0.5 Ohm strap allowance.
 
 .. list-table::
    :header-rows: 1
@@ -87,19 +87,19 @@ README gives the latest verdict.
      - Where
    * - Output error, 100 uA to 10 mA
      - at most 3%
-     - 0.243%
+     - 0.242%
      - ff_low_hot
    * - Pass gate above the EA output floor at 10 mA
      - at least 100 mV
-     - 208.8 mV
+     - 202.2 mV
      - ff_low_cold
    * - Pass gate below the EA output ceiling at 100 uA
      - at least 100 mV
-     - 169.9 mV
+     - 189.1 mV
      - ff_low_hot
    * - Phase margin at 100 uA, 1 mA and 10 mA, worse of the two probes
      - at least 45 deg
-     - 66.3 deg
+     - 72.4 deg
      - ss_low_hot_rc_low, 100 uA
    * - Nulling resistor over 1/gm of the pass device, 100 uA, 105 C
      - at least 1

@@ -9,7 +9,7 @@ if (!exists("run")) {
 
 corners = "tt slow_cold slow_hot fast_cold fast_hot"
 if (!exists("run_name")) run_name = run
-caption = sprintf("Extracted EA and pass, schematic bias, segment and divider. Run: %s", run_name)
+caption = sprintf("Extracted EA, pass, segment and divider, schematic bias. Run: %s", run_name)
 
 folder(bench, name) = sprintf("%s/spec/%s/%s", run, bench, name)
 present(bench, suffix) = system(sprintf( \

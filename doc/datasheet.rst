@@ -33,31 +33,31 @@ range.
 2. Features
 ===========
 
-The figures below are the worst over the five corners, on the extracted EA
-and first pass cell with the schematic bias generator, divider and second
-segment, from the CI run named in section 5.
+The figures below are the worst over the five corners, on the extracted EA,
+pass cell, second segment and divider with the schematic bias generator,
+from the CI run named in section 5.
 
 - 1.2 V from 1.62 to 1.98 V, 100 uA to 10 mA in the standard range and
   200 uA to 20 mA in the high range, -40 to 105 C
-- Output error within 1.74% untrimmed over the five corners and 50 mismatch
-  samples (2.16% in the high range), with 0.5 Ohm of strap allowance at each
-  pin
+- Output error within 0.22% untrimmed at the five corners and 1.24% in 50
+  mismatch samples, in either range, with 0.5 Ohm of strap allowance at
+  each pin inside the loop
 - 5-bit trim of at least 2.96% each way in steps of 0.18 to 0.20%; after a
-  trim at 27 C the error stays within 0.34% at the corners and 0.42% in the
-  mismatch samples
-- At most 96 mV of undershoot for a 0.1 to 10 mA step in 1 us on 100 pF
-  (123 mV for 0.2 to 20 mA in the high range)
-- Phase margin of at least 74.6 degrees at 100 uA, 1 mA and 10 mA, and at
-  least 49 degrees with no load in either range
+  trim at 27 C the error stays within 0.23% at the corners in either range
+  and 0.18% in the mismatch samples
+- At most 98 mV of undershoot for a 0.1 to 10 mA step in 1 us on 100 pF
+  (124 mV for 0.2 to 20 mA in the high range)
+- Phase margin of at least 74.0 degrees at 100 uA, 1 mA and 10 mA, and at
+  least 48.7 degrees with no load in either range
 - At least 42.2 dB of supply rejection at 10 kHz and full load
 - 114 uA quiescent current at the typical corner
-- Dropout of 162 mV at 10 mA and 174 mV at 20 mA at the slow hot corner
+- Dropout of 160 mV at 10 mA and 168 mV at 20 mA at the slow hot corner
 - Range change under load with at most 45 mV of excursion at 10 mA
 - Serial register with SDO for a chain, reset to the untrimmed standard part
 - Views: xschem schematics, SPICE netlists, Magic layout scripts with
-  extracted netlists for the EA and the first pass cell, SystemVerilog RTL
-  with its gate-level netlist, a Verilog-A model fitted at each corner, and
-  a pole calculator
+  extracted netlists for every analog leaf but the bias generator,
+  SystemVerilog RTL with its gate-level netlist, a Verilog-A model fitted
+  at each corner, and a pole calculator
 
 3. Pins and register
 ====================
@@ -197,16 +197,19 @@ The table below lists every row of the sign-off with its minimum, typical
 (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V,
 105 C), fast_cold (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V, 105 C),
 with the kit's high resistor and capacitor corners at the slow ones and the
-low ones at the fast ones. Every figure simulates the extracted yelcap_ea
-and yelcap_pass with their wiring capacitance, together with the schematic
-bias generator, second segment and divider with their estimated wire loads,
+low ones at the fast ones. Every figure simulates the extracted yelcap_ea,
+yelcap_pass, yelcap_segment and yelcap_div with their wiring capacitance,
+together with the schematic bias generator with its estimated wire loads,
 and the whole-IP rows add the register's gate-level netlist on the kit's
 cell netlists. The benches feed VIN through 0.5 Ohm and VREF through
 2 kOhm, and put the layout's strap allowance of 0.5 Ohm at the VIN and VOUT
-pins, so the settled error at full load carries 0.42% of strap drop. The
-sign-off's values file marks these runs "schematic" because three leaves are
-not drawn. The model rows compare the Verilog-A model with the same cells.
-Rows marked "high range" run with RANGE = 1 and the loads doubled.
+pins. The core's benches sense the output at the pin, so the strap's drop
+lies inside the loop; the whole-IP bench puts the allowance outside the
+IP's pin, so its settled error at 10 mA carries 0.42% of strap drop. The
+sign-off's values file marks these runs "schematic" because the bias
+generator is not drawn. The model rows compare the Verilog-A model with the
+same cells. Rows marked "high range" run with RANGE = 1 and the loads
+doubled.
 
 .. include:: characteristics.rst
 
@@ -215,7 +218,7 @@ Rows marked "high range" run with RANGE = 1 and the loads doubled.
 
 Each curve names its source and run below it. The transistor curves come
 from the curve files that the benches wrote in the CI run of section 5
-(build/signoff/yelcap of commit 9490293), drawn by doc/curves.gp with
+(build/signoff/yelcap of commit 878b234), drawn by doc/curves.gp with
 ``make curves``; they are the standard range at code 16. The model curves
 come from the model bench and the model sweeps, drawn by doc/model_curves.gp
 with ``make model-curves``.
@@ -223,8 +226,9 @@ with ``make model-curves``.
 6.1 Load and line regulation
 ----------------------------
 
-The load regulation includes the 0.5 Ohm strap allowance at VOUT, about
-5 mV at 10 mA.
+The divider senses the output at the pin, so the 0.5 Ohm strap allowance
+at VOUT lies inside the loop, and the output falls by about 1 mV from
+100 uA to 10 mA.
 
 .. image:: yelcap_load_regulation.png
 
@@ -406,13 +410,15 @@ Each view is built from source by make.
        levels above. xschem writes the subcircuit lines commented (``**.subckt``), so
        uncomment them to use a netlist in ngspice alone.
    * - Layout
-     - layout/yelcap_ea.tcl, layout/yelcap_pass.tcl (``make layout``,
-       build/gds/)
+     - layout/yelcap_ea.tcl, yelcap_pass.tcl, yelcap_segment.tcl and
+       yelcap_div.tcl, with the shared procedures of layout/draw.tcl and
+       layout/pass_array.tcl (``make layout``, build/gds/)
      - Magic Tcl scripts that place the kit's devices and write GDS with
-       every port labelled. Bias, second segment and divider are not drawn.
+       every port labelled. The bias generator is not drawn.
    * - Extracted netlist
-     - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and yelcap_pass)
-       writes build/extracted/CELL.spice
+     - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and the
+       configurations of yelcap_pass, yelcap_segment and yelcap_div) writes
+       build/extracted/CELL.spice
      - Capacitance-only extraction with every finger its own device. Wire
        resistance is in the strap figures of the layout scripts.
    * - Verilog-A model
@@ -460,14 +466,46 @@ The range may be changed under load. The switch's drive takes 0.24 to
 0.46 us to cross half the supply, the segment's gate then reaches VG over
 about 0.5 us and returns to VIN over 0.45 to 0.96 us (a check of the
 extracted segment with VG held, at tt, slow_hot and fast_cold), and at
-10 mA the output moves by at most 46 mV and is back within 3% in at most
-0.51 us.
+10 mA the output moves by at most 45 mV and is back within 3% in at most
+0.50 us.
 
 The loop holds at least 45 degrees of phase margin down to no load in both
-ranges at the five corners (51.1 degrees in the standard range and
-49.0 in the high range at fast_hot, the worst corner), so no
+ranges at the five corners (50.7 degrees in the standard range and
+48.7 in the high range at fast_hot, the worst corner), so no
 minimum load is needed. The standing load in the divider costs about 33 uA
 of the quiescent current.
+
+The quiescent current with no load rises with the fast corner and with
+heat, and the high range adds nothing to it, since the second segment's
+switch and its drive draw no static current. The table gives it at the
+five corners from `signoff sim signoff/yelcap.toml quiescent --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot --at range=0,1` on commit 878b234
+(the quiescent bench, extracted cells but the bias generator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standard range (uA)
+     - High range (uA)
+   * - tt
+     - 113.8
+     - 113.8
+   * - slow_cold
+     - 89.8
+     - 89.8
+   * - slow_hot
+     - 102.5
+     - 102.5
+   * - fast_cold
+     - 128.9
+     - 128.9
+   * - fast_hot
+     - 147.5
+     - 147.5
+
+The specification's limit of 120 uA is stated at the typical corner, where
+the part draws 113.8 uA.
 
 Rejection is at least 42 dB at 10 kHz and falls to near 0 dB from 1 to
 50 MHz. Ripple on VIN in that band reaches the core rail, so the supply
@@ -488,15 +526,12 @@ open items, holds these entries:
 - ``yelcap:spec:flow_slack_slow``: the register's OpenROAD flow script is not built yet
 - ``yelcap:spec:flow_slack_fast``: the register's OpenROAD flow script is not built yet
 - ``fault-logic``: the logic fault (shadow register loading on every SCK edge) waits for the logic bench
-- ``layout-yelcap_div``: the trimmed divider is not drawn yet
 - ``layout-yelcap_bias``: the bias generator is not drawn yet
-- ``layout-yelcap_segment``: the second pass segment with its range switch is not drawn yet
 
-Beyond it, every figure above uses the schematics of the bias generator,
-the second segment and the divider with estimated wire loads. The register
-is simulated as the gate-level netlist of its synthesis on the kit's cell
-netlists, which carry no junction areas, with 1 fF on every node of the
-function bench. The sign-off's drawn checks run no antenna or density rules,
-and the block rows of the drawn cells simulate no mismatch. No noise figure
-is given. The curves of section 6 and the crossings note name the runs
-that made them.
+Beyond it, every figure above uses the schematic of the bias generator with
+its estimated wire loads. The register is simulated as the gate-level
+netlist of its synthesis on the kit's cell netlists, which carry no junction
+areas, with 1 fF on every node of the function bench. The sign-off's drawn
+checks run no antenna or density rules, and the block rows of the drawn
+cells simulate no mismatch. No noise figure is given. The curves of section
+6 and the crossings note name the runs that made them.

@@ -269,17 +269,33 @@ a clean clone took 35 min 43 s and 14,284 CPU seconds, against a budget of
 its 127 devices is its own instance, where the schematic had one for each
 multi-finger device, and the regulation and loop benches at tt took 164 s
 against 102 s with the segment's schematic (`signoff sim`, one job). The
-trim bench took 3,351 s over its 55 runs. Three changes, none of which
-moves a row's meaning:
+trim bench took 3,351 s over its 55 runs. None of the changes below moves
+a row's meaning:
 
 - ngspice's KLU solver for every bench of yelcap.toml and the crossings
   (no bench runs .noise, which KLU breaks);
-- the segment's switches in fingers of 15 um (4 for MTN, 8 for MTP) in place
-  of 5 um, so the segment has 103 devices;
+- the segment's switches in fingers of 15 um (4 for MTN, 8 for MTP) in
+  place of 5 um, so the segment has 103 devices;
 - the trim bench's mismatch samples skip the sweep of every code and the
   high range, since only the standard range's trimmed error is judged in
-  them.
+  them;
+- the function bench ends at 82 us instead of 99, its windows packed
+  closer, each still 9 us after the end of a load step.
 
-The regulation and loop benches at tt then took 112 s. The function bench
-was also shortened from 99 to 82 us, its windows packed closer, each still
-9 us after the end of a load step.
+CI then took 27 min 39 s and 9,856 s. Further:
+
+- the loop bench alters its probe sources in place instead of resetting
+  the netlist for each of its five analyses, with every figure unchanged;
+- mismatch samples skip the loop's gm1 fixture and the regulation bench's
+  no-load point, which are printed only;
+- the known-answer tests run their decks side by side, beside the builds.
+
+CI then took 23 min 32 s and 9,430 s. Last, the load-step, start-up,
+quiescent and range-change benches, whose print step of 1 or 2 ns had also
+bounded every time step, now bound the steps at 5 ns (load step), 10 ns
+(range change) and 20 ns, and the truncation error shortens them where the
+output moves. At slow_hot the undershoot moved from 97.26 to 97.30 mV, the
+high range's from 123.63 to 123.80 mV and the settling times by under
+0.01 us; the range change's excursion at slow_cold moved from 45.64 to
+44.76 mV, its figure least resolved by the longer steps. CI then took
+18 min 40 s and 7,850 s (clean clone of commit 878b234).

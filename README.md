@@ -35,74 +35,80 @@ specification's rows judge.
 
 ## 1. Results
 
-The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run by
-.ci/run on a clean clone of commit 9490293 on 2026-12-25, with the verdict
-SIGNOFF OPEN: every row is met except the register's logic bench, reset test
-and flow rows, which are not built yet and stand in `signoff/pending`. Every
-row simulates the extracted yelcap_ea and yelcap_pass, with their wiring
-capacitance, together with the schematic bias generator, second pass segment
-and divider, at the five locked corners, with 50 fixed-seed mismatch samples
-at slow_cold where the row asks for them. The sign-off words every status
-"on the schematic" because those three leaves are not drawn. The whole-IP
-rows (the first two, the fall at code 0 and the read-back) add the register
-at transistor level. Rows that begin with "High range" run with RANGE = 1
-and the loads doubled; the others run in the standard range at code 16, as
-the register resets. "Where" gives the corner and, where the row sets them,
-the load and the trim code.
+The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
+by .ci/run on a clean clone of commit 878b234 on 2026-12-26, with the
+verdict SIGNOFF OPEN: every row is met except the register's logic bench,
+reset test and flow rows, which are not built yet and stand in
+`signoff/pending`. Every row simulates the extracted yelcap_ea, yelcap_pass,
+yelcap_segment and yelcap_div, with their wiring capacitance, together with
+the schematic bias generator, at the five locked corners, with 50
+fixed-seed mismatch samples at slow_cold where the row asks for them. The
+sign-off words every status "on the schematic" because the bias generator
+is not drawn. The whole-IP rows (the first two and the five that begin with
+"Whole IP") add the register at transistor level and load every word
+through it. Rows that begin with "High range" run with RANGE = 1 and the
+loads doubled; the others run in the standard range at code 16, as the
+register resets. "Where" gives the corner and, where the row sets them, the
+load and the trim code. The core's benches put the 0.5 Ohm strap allowance
+between the core and the VOUT pin, where the divider senses, so its drop
+lies inside the loop; the whole-IP bench puts it outside the IP's pin and
+so still carries it (0.42% at 10 mA).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Whole regulator, ramp then load steps, settled error | at most 3 | 0.55575 | % | tt | met on the schematic |
-| Whole regulator, ramp then load steps, settled error, every corner | at most 3 | 0.63763 | % | fast_hot | met on the schematic |
-| Output error before trim, 100 uA to 10 mA | at most 3 | 0.63791 | % | fast_hot | met on the schematic |
-| Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 1.7396 | % | slow_cold sample 16 | met on the schematic |
-| Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 161.93 | mV | slow_hot | met on the schematic |
-| Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.599 | deg | fast_hot 100u | met on the schematic |
-| Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 89.392 | deg | slow_cold 100u sample 22 | met on the schematic |
-| Loop phase margin at 10 mA (stretch) | at least 55 | 105.13 | deg | slow_cold 10m | met on the schematic (stretch) |
-| Nulling resistor over 1/gm of the pass device at 100 uA and 105 C | at least 1 | 4.8005 |  | fast_cold at 105 C | met on the schematic |
-| Undershoot for a 0.1 to 10 mA step with a 1 us edge | at most 150 | 95.684 | mV | slow_hot | met on the schematic |
-| Supply rejection at 10 kHz and 10 mA | at least 36 | 42.559 | dB | slow_cold | met on the schematic |
-| Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.947 | dB | slow_cold | met on the schematic (stretch) |
-| Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8222 | us | slow_cold 10m | met on the schematic |
+| Whole regulator, ramp then load steps, settled error, every corner | at most 3 | 0.63768 | % | fast_hot | met on the schematic |
+| Output error before trim, 100 uA to 10 mA | at most 3 | 0.22139 | % | fast_hot | met on the schematic |
+| Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 1.237 | % | slow_cold sample 16 | met on the schematic |
+| Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 160.26 | mV | slow_hot | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.045 | deg | fast_hot iload=100u | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 89.001 | deg | slow_cold iload=100u sample 22 | met on the schematic |
+| Loop phase margin at 10 mA (stretch) | at least 55 | 104.79 | deg | slow_cold iload=10m | met on the schematic (stretch) |
+| Nulling resistor over 1/gm of the pass device at 100 uA and 105 C | at least 1 | 4.8003 |  | fast_cold temp=105 | met |
+| Undershoot for a 0.1 to 10 mA step with a 1 us edge | at most 150 | 97.297 | mV | slow_hot | met on the schematic |
+| Supply rejection at 10 kHz and 10 mA | at least 36 | 42.568 | dB | slow_cold | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.959 | dB | slow_cold | met on the schematic (stretch) |
+| Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8286 | us | slow_cold iload=10m | met on the schematic |
 | Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
-| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2688 | us | slow_hot | met on the schematic |
-| Model load-step undershoot against the extracted transistors | at most 20 | 12.65 | % | slow_cold | met on the schematic |
+| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2687 | us | slow_hot | met on the schematic |
+| Model load-step undershoot against the extracted transistors | at most 20 | 10.95 | % | slow_cold | met on the schematic |
 | Register bench around the model, failed checks | at most 0 |  |  |  | not measured |
 | Register outputs unknown during or after reset | at most 0 |  |  |  | not measured |
 | Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 |  |  |  | not measured |
 | Register worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  | not measured |
 | Register worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Pass gate above the EA output floor at 10 mA | at least 100 | 118.68 | mV | slow_cold | met on the schematic |
-| Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.03 | mV | fast_hot | met on the schematic |
-| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.53 | mV | slow_hot | met on the schematic |
-| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.5485 | dB | fast_hot | met on the schematic |
-| Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 104.69 | mV | slow_cold sample 11 | met on the schematic |
-| Loop phase margin with no load and at 10 uA | at least 45 | 51.112 | deg | fast_hot 0 | met on the schematic |
-| Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 86.404 | deg | fast_cold code=0 100u | met on the schematic |
+| Pass gate above the EA output floor at 10 mA | at least 100 | 118.33 | mV | slow_cold | met on the schematic |
+| Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.04 | mV | fast_hot | met on the schematic |
+| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.87 | mV | slow_hot | met on the schematic |
+| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.583 | dB | fast_hot | met on the schematic |
+| Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 104.38 | mV | slow_cold sample 11 | met on the schematic |
+| Loop phase margin with no load and at 10 uA | at least 45 | 50.659 | deg | fast_hot iload=0 | met on the schematic |
+| Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 85.914 | deg | fast_cold code=0 iload=100u | met on the schematic |
 | Whole IP, output fall with TRIM = 0 loaded through the register | at least 2.8 | 2.9724 | % | slow_hot | met on the schematic |
 | Whole IP, bits read back wrong on SDO | at most 0 | 0 |  | tt | met on the schematic |
-| Trim range each way from code 16, 1 mA | at least 2.8 | 2.959 | % | slow_hot | met on the schematic |
+| Whole IP, register outputs at the core's pins off their level after a latch | at most 0 | 0 |  | tt | met on the schematic |
+| Whole IP, high range loaded through the register, settled error at 20 mA | at most 3 | 1.0545 | % | fast_hot | met on the schematic |
+| Trim range each way from code 16, 1 mA | at least 2.8 | 2.957 | % | slow_hot | met on the schematic |
 | Smallest trim step, of 1.2 V | at least 0.05 | 0.1805 | % | slow_hot | met on the schematic |
 | Largest trim step, of 1.2 V | at most 0.3 | 0.2046 | % | fast_cold | met on the schematic |
-| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA | at most 0.5 | 0.3378 | % | slow_hot | met on the schematic |
-| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA, mismatch | at most 0.5 | 0.4203 | % | slow_cold sample 12 | met on the schematic |
-| Output excursion when the range changes at 10 mA, either way | at most 150 | 44.963 | mV | slow_cold | met on the schematic |
-| Output back within 3% after a range change at 10 mA | at most 20 | 0.48792 | us | slow_cold | met on the schematic |
-| High range, output error before trim, 200 uA to 20 mA | at most 3 | 1.0553 | % | fast_hot | met on the schematic |
-| High range, output error before trim, mismatch | at most 3 | 2.1589 | % | slow_cold sample 16 | met on the schematic |
-| High range, dropout at 20 mA | at most 300 | 174.31 | mV | slow_hot | met on the schematic |
-| High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 82.34 | deg | fast_hot 200u | met on the schematic |
-| High range, loop phase margin at 200 uA, mismatch | at least 45 | 94.436 | deg | slow_cold 200u sample 22 | met on the schematic |
-| High range, loop phase margin with no load and at 10 uA | at least 45 | 48.961 | deg | fast_hot 0 | met on the schematic |
-| High range, nulling resistor over 1/gm of both segments at 200 uA and 105 C | at least 1 | 8.082 |  | slow_cold at 105 C | met on the schematic |
-| High range, undershoot for a 0.2 to 20 mA step with a 1 us edge | at most 150 | 122.77 | mV | slow_hot | met on the schematic |
-| High range, supply rejection at 10 kHz and 20 mA | at least 36 | 42.237 | dB | slow_cold | met on the schematic |
-| High range, output within 2% after a 10 us input ramp | at most 20 | 9.8637 | us | slow_cold 20m | met on the schematic |
-| High range, pass gate above the EA output floor at 20 mA | at least 100 | 106.9 | mV | slow_cold | met on the schematic |
-| High range, pass gate below the EA output ceiling at 200 uA | at least 100 | 141.68 | mV | fast_hot | met on the schematic |
-| High range, quiescent current with no load | at most 200 | 113.84 | uA | tt | met on the schematic |
-
+| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA | at most 0.5 | 0.2214 | % | fast_hot | met on the schematic |
+| High range, output error after the standard range's trim at 27 C and 1.8 V, 200 uA to 20 mA | at most 0.5 | 0.2218 | % | fast_hot | met on the schematic |
+| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA, mismatch | at most 0.5 | 0.1716 | % | slow_cold sample 32 | met on the schematic |
+| Output excursion when the range changes at 10 mA, either way | at most 150 | 44.758 | mV | slow_cold | met on the schematic |
+| Output back within 3% after a range change at 10 mA | at most 20 | 0.49658 | us | slow_cold | met on the schematic |
+| High range, output error before trim, 200 uA to 20 mA | at most 3 | 0.22178 | % | fast_hot range=1 | met on the schematic |
+| High range, output error before trim, mismatch | at most 3 | 1.2394 | % | slow_cold range=1 sample 16 | met on the schematic |
+| High range, dropout at 20 mA | at most 300 | 168.37 | mV | slow_hot range=1 | met on the schematic |
+| High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 81.964 | deg | fast_hot iload=200u range=1 | met on the schematic |
+| High range, loop phase margin at 200 uA, mismatch | at least 45 | 94.118 | deg | slow_cold iload=200u range=1 sample 22 | met on the schematic |
+| High range, loop phase margin with no load and at 10 uA | at least 45 | 48.691 | deg | fast_hot iload=0 range=1 | met on the schematic |
+| High range, nulling resistor over 1/gm of both segments at 200 uA and 105 C | at least 1 | 8.212 |  | slow_cold range=1 temp=105 | met |
+| High range, undershoot for a 0.2 to 20 mA step with a 1 us edge | at most 150 | 123.8 | mV | slow_hot range=1 | met on the schematic |
+| High range, supply rejection at 10 kHz and 20 mA | at least 36 | 42.293 | dB | slow_cold range=1 | met on the schematic |
+| High range, output within 2% after a 10 us input ramp | at most 20 | 9.8754 | us | slow_cold iload=20m range=1 | met on the schematic |
+| High range, pass gate above the EA output floor at 20 mA | at least 100 | 107.94 | mV | slow_cold range=1 | met on the schematic |
+| High range, pass gate below the EA output ceiling at 200 uA | at least 100 | 141.37 | mV | fast_hot range=1 | met on the schematic |
+| High range, quiescent current with no load | at most 200 | 113.84 | uA | tt range=1 | met on the schematic |
 
 The same CI run signs off the drawn cells and the crossings:
 
@@ -110,24 +116,20 @@ The same CI run signs off the drawn cells and the crossings:
 |---|---|---|---|---|
 | signoff/yelcap_ea.toml | DRC, LVS, extraction; EA unity-gain frequency into Cc, VOUT held, biased by the generator's schematic, at least 2 MHz | 3.17 MHz | slow_hot | SIGNOFF PASS |
 | signoff/yelcap_pass.toml | DRC, LVS, extraction; gate-node capacitance at 10 mA with wiring, at most 3 pF; the Cc plate fault caught by LVS | 1.006 pF | fast_cold | SIGNOFF PASS |
+| signoff/yelcap_segment.toml | DRC, LVS, extraction; range switch and segment gate time constant, segment joined, at 100 uA and 10 mA, at most 1 ns | 0.344 ns | slow_hot, 100 uA | SIGNOFF PASS |
+| signoff/yelcap_div.toml | DRC, LVS, extraction; VFB pole of the divider and tap tree into the EA's 0.16 pF at codes 0, 16 and 31, at least 19 MHz | 89.2 MHz | slow_hot, code 16 | SIGNOFF PASS |
 | signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
 
 The same run caught both planted circuit faults: the start-up injector cut
-from VBP (row bias_startup) and the EA tail strapped on 4 of its 16 fingers,
-which takes the model's own undershoot to 174 mV at slow_hot (row
-model_own_undershoot). That run took 23 min 23 s on 8 cores, with 8,783 s of
-CPU time in its tools. The last CI run, on a clean clone of commit a6747f5
-(function bench cut to 70 us, regulation and trim load sweeps to 21 points,
-and notes corrected since), printed the same figures in every row of the
-table above, of doc/characteristics.rst and of doc/agreement.rst, with the
-same verdicts; it took 19 min 06 s on 8 cores, with 7,192 s of CPU time in
-its tools. Its slowest bench was the whole-IP function bench, 115 to 138 s
-a corner (from its run folders' file times, with the other benches running
-beside it). The
-transient benches and the loop with no load at
-the crossings (`make crossings`, outside CI) and their figures are in
-doc/crossings.rst. What is not built yet, and every row not yet met, stands
-in `signoff/pending`, which CI prints.
+from VBP (row bias_startup, no start at any corner) and the EA tail strapped
+on 4 of its 16 fingers, which takes the model's own undershoot to 173.7 mV
+at slow_hot (row model_own_undershoot). It took 18 min 40 s on 8 cores,
+with 7,850 s of CPU time in its tools. Its slowest bench was the whole-IP
+function bench, 406 s at its slowest corner (from its run folders' file
+times, with the other benches running beside it). The transient benches
+and the loop with no load at the crossings (`make crossings`, outside CI)
+and their figures are in doc/crossings.rst. What is not built yet, and
+every row not yet met, stands in `signoff/pending`, which CI prints.
 
 ## 2. Pins and register
 
@@ -178,7 +180,7 @@ allowance between the core's VOUT and the pin, where VSENSE joins.
 | yelcap_ea | VIN VSS VBP VBN VREF VFB VOUT VG | lvt PMOS-input folded cascode with a transient boost sensing VOUT |
 | yelcap_pass | VIN VG VOUT VSS | pfet_01v8 pass device, 720 um at L = 0.18 um in 72 fingers, Cc (cap_mim_m3_1) and Rz (res_high_po) |
 | yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate and held off by a weak pull-up; its gate moves between VIN and VG over about 0.5 us |
-| yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; written by `xschem/yelcap_div.tcl` |
+| yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; its VOUT is the core's VSENSE; written by `xschem/yelcap_div.tcl` |
 | yelcap_ctrl | VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE | `rtl/yelcap_ctrl.sv`, 26 cells (13 flip-flops) |
 
 The second pass segment is its own leaf, beside yelcap_pass, so that the
@@ -201,8 +203,8 @@ the area is the figure that the LVS check of the CI run above reports
 | --- | --- | --- | --- |
 | yelcap_ea | 85.39 x 144.66 um | 12,352 um2 | input pair in common centroid (rows ABBAABBAAB over BAABBAABBA) in an n-well of its own tied to TAIL, a dummy at each row end; tail, mirror load interdigitated in finger pairs, PMOS cascodes, MB1 and MB4 in the VIN well; folding sinks interdigitated with the two boost units at the middle, a dummy at each end |
 | yelcap_pass | 116.14 x 57.20 um | 6,643 um2 | 72 fingers in four rows under stacked metal straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C, printed by the script, at most 0.5 Ohm); Cc with its bottom plate on VOUT; Rz beside the gate bus |
-| yelcap_segment | 90.26 x 113.17 um | @SEGAREA@ um2 | the pass array of yelcap_pass under the same straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C), its own gate bus; beside it, in a p-tap ring, the MOS capacitor on JOIN, the lvt switch MTN (4 fingers of 15 um) and the inverters, and in the VIN well the buffer, the pull-up, the pfet switch MTP (8 fingers of 15 um) and the MOS capacitor on JOIN_N; RJ and RJN as four 55 um res_high_po units each in a bank |
-| yelcap_div | 275.33 x 98.97 um | @DIVAREA@ um2 | fine string of 32 units end to end with a dummy at each end, the tap tree in one row in its own order under it, so that every node of the tree is local; the coarse string in one row as U L L U, section, U L L U with a dummy at each end, then the standing load; the complements of the trim bits; the 0.66 pF MIM beside the spines |
+| yelcap_segment | 90.26 x 113.17 um | 10,215 um2 | the pass array of yelcap_pass under the same straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C), its own gate bus; beside it, in a p-tap ring, the MOS capacitor on JOIN, the lvt switch MTN (4 fingers of 15 um) and the inverters, and in the VIN well the buffer, the pull-up, the pfet switch MTP (8 fingers of 15 um) and the MOS capacitor on JOIN_N; RJ and RJN as four 55 um res_high_po units each in a bank |
+| yelcap_div | 275.33 x 98.97 um | 27,248 um2 | fine string of 32 units end to end with a dummy at each end, the tap tree in one row in its own order under it, so that every node of the tree is local; the coarse string in one row as U L L U, section, U L L U with a dummy at each end, then the standing load; the complements of the trim bits; the 0.66 pF MIM beside the spines |
 
 yelcap_bias is not drawn yet and is simulated from its schematic with
 estimated wire loads; the register is not placed and routed yet. Both stand
@@ -210,9 +212,9 @@ in `signoff/pending`.
 
 The segment's and divider's own configurations add one row each on the
 block alone: the switch and segment gate's time constant with the segment
-joined (at most 1 ns, the plan's "well under 1 ns"; @SEGTAU@ ns at
+joined (at most 1 ns, the plan's "well under 1 ns"; 0.344 ns at
 slow_hot and 100 uA), and the VFB pole of the divider and tap tree into the
-EA's input (at least 19 MHz, the pole before the trim; @DIVPOLE@ MHz at
+EA's input (at least 19 MHz, the pole before the trim; 89.2 MHz at
 slow_hot, code 16).
 
 ![yelcap_ea layout](doc/yelcap_ea_layout.png)
@@ -288,8 +290,8 @@ The sources are laid out as follows.
 | spice/ | yelcap_core.spice and yelcap.spice, the levels above the leaves |
 | rtl/ | yelcap_ctrl.sv |
 | flow/ | the register's Yosys script and its SPICE netlister |
-| layout/ | Magic Tcl scripts of yelcap_ea and yelcap_pass, and the strap resistance procedures |
-| benches/ | one ngspice deck per bench, the EA and pass block benches, the shared rail, reference, control and strap models, the trim and model command benches with their deck runner |
+| layout/ | Magic Tcl scripts of yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, their shared drawing and device-row procedures (draw.tcl), the pass array that both pass cells draw (pass_array.tcl), and the strap resistance procedures |
+| benches/ | one ngspice deck per bench, the block benches of the drawn cells, the shared rail, reference, control and strap models, the function bench's register waveforms with their generator (function_pins.tcl), the trim and model command benches with their deck runner |
 | signoff/ | yelcap.toml, the crossings and the drawn cells' configurations, the locked limits copy, pending |
 | model/ | Verilog-A model, its cell wrapper, and the rejection and stability sweeps |
 | calc/poles.tcl | pole calculator |

@@ -64,8 +64,9 @@ end from the transistors. All eight are in `signoff/yelcap_crossings.toml`.
      - -40
      - high
 
-Every figure below simulates the extracted yelcap_ea and yelcap_pass, with
-their wiring capacitance, and the schematic bias generator and divider.
+Every figure below simulates the extracted yelcap_ea, yelcap_pass,
+yelcap_segment and yelcap_div, with their wiring capacitance, and the
+schematic bias generator.
 
 2. Short benches, in CI
 =======================
@@ -116,83 +117,104 @@ behind the 0.5 Ohm strap allowance.
 `make crossings` runs the function, loadstep and startup benches once at the
 same eight crossings (`signoff sim`, no mismatch), with the register at
 transistor level in the function bench. It is kept out of CI for time. The
-figures below come from its run of 2026-12-25 on commit 9490293, with the
-function bench rerun at the eight crossings on commit 72e3248, which
-tightened that bench's truncation error after two crossings latched a word
-wrong at the looser setting (failure note 16). The cells are the extracted
-yelcap_ea and yelcap_pass with the schematic bias generator, second segment
-and divider.
+figures below come from its run of 2026-12-26 on commit 878b234 with the
+Makefile's crossings target mended (it had written a second [spice] table
+once the configuration gained its own). The cells are the extracted
+yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the schematic
+bias generator. The function bench loads every word of the modes through
+the register: the settled error is that of its windows at code 16 in the
+standard range, and the high range's is at 20 mA.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Function, settled error (%)
+     - High range at 20 mA (%)
      - Fall at code 0 (%)
      - SDO bits wrong
+     - Outputs off their level
      - Undershoot, 0.1 to 10 mA in 1 us (mV)
      - Start-up to 2%, 100 uA (us)
      - Start-up to 2%, 10 mA (us)
    * - ss_high_cold
      - 0.542
+     - 0.959
      - 3.00
      - 0
-     - 56.5
-     - 8.20
+     - 0
+     - 57.5
+     - 8.21
      - 8.33
    * - ss_high_hot
      - 0.550
+     - 0.967
      - 2.97
      - 0
-     - 92.8
-     - 7.11
-     - 7.25
+     - 0
+     - 94.5
+     - 7.12
+     - 7.26
    * - ff_low_cold
      - 0.563
+     - 0.980
      - 3.00
      - 0
-     - 45.3
+     - 0
+     - 46.1
      - 8.90
      - 8.96
    * - ff_low_hot
      - 0.659
+     - 1.076
      - 2.97
      - 0
-     - 76.0
+     - 0
+     - 77.4
      - 7.69
-     - 8.07
+     - 8.10
    * - sf_low_hot
      - 0.561
+     - 0.978
      - 2.97
      - 0
-     - 85.5
+     - 0
+     - 87.0
      - 8.61
-     - 8.73
+     - 8.74
    * - fs_high_cold
      - 0.549
+     - 0.966
      - 3.00
      - 0
-     - 50.6
+     - 0
+     - 51.5
      - 7.63
      - 7.71
    * - ss_low_hot_rc_low
      - 0.554
+     - 0.971
      - 2.99
      - 0
-     - 76.3
-     - 8.15
-     - 8.35
+     - 0
+     - 77.7
+     - 8.16
+     - 8.37
    * - ff_high_cold_rc_high
      - 0.553
+     - 0.970
      - 2.99
      - 0
-     - 54.0
+     - 0
+     - 54.8
      - 7.74
      - 7.85
 
 Every figure is within the specification's limits (3%, 150 mV and 20 us) and
-the project's (a fall of at least 2.8% and no wrong bit). The settled error
-carries the 0.42% strap drop at 10 mA that the benches now model.
+the project's (a fall of at least 2.8%, no wrong bit and no output off its
+level). The whole-IP bench puts the strap allowance outside the IP's pin,
+so its settled error carries the 0.42% strap drop at 10 mA, and the worst
+is 0.659%.
 
 4. Loop with no load, outside CI
 ================================
@@ -210,47 +232,47 @@ the VFB and VG breaks, in degrees.
      - High range, no load
      - High range, 10 uA
    * - ss_high_cold
-     - 64.3
-     - 69.2
-     - 61.1
-     - 65.9
+     - 63.9
+     - 68.8
+     - 60.8
+     - 65.7
    * - ss_high_hot
-     - 53.5
-     - 58.1
-     - 51.9
-     - 56.2
+     - 53.0
+     - 57.6
+     - 51.6
+     - 55.9
    * - ff_low_cold
+     - 63.3
+     - 67.0
+     - 60.1
      - 63.7
-     - 67.4
-     - 60.4
-     - 64.0
    * - ff_low_hot
-     - 51.5
-     - 55.0
-     - 49.2
-     - 52.4
+     - 51.1
+     - 54.6
+     - 48.9
+     - 52.1
    * - sf_low_hot
-     - 53.1
-     - 57.3
-     - 51.2
-     - 55.0
-   * - fs_high_cold
-     - 62.8
-     - 67.1
-     - 59.0
-     - 63.2
-   * - ss_low_hot_rc_low
-     - 50.0
-     - 53.4
-     - 47.7
+     - 52.7
+     - 56.9
      - 50.9
+     - 54.8
+   * - fs_high_cold
+     - 62.3
+     - 66.6
+     - 58.7
+     - 62.9
+   * - ss_low_hot_rc_low
+     - 49.6
+     - 53.0
+     - 47.5
+     - 50.6
    * - ff_high_cold_rc_high
-     - 66.0
-     - 71.1
-     - 62.6
-     - 67.5
+     - 65.6
+     - 70.6
+     - 62.3
+     - 67.2
 
-The least is 47.7 deg, in the high range with no load at ss_low_hot_rc_low,
+The least is 47.5 deg, in the high range with no load at ss_low_hot_rc_low,
 where the low resistor and capacitor corner puts the unity-gain frequency
 high (gm1 follows 1/Rs, and Cc is low). Every crossing holds the 45 deg of
 the project's rows.

@@ -275,7 +275,8 @@ a row's meaning:
 - ngspice's KLU solver for every bench of yelcap.toml and the crossings
   (no bench runs .noise, which KLU breaks);
 - the segment's switches in fingers of 15 um (4 for MTN, 8 for MTP) in
-  place of 5 um, so the segment has 103 devices;
+  place of 5 um, so the segment has 103 devices, with the schematic's
+  finger counts changed to match;
 - the trim bench's mismatch samples skip the sweep of every code and the
   high range, since only the standard range's trimmed error is judged in
   them;

@@ -52,7 +52,6 @@ set unit_span   [expr {$unit_l + 4.16}]
 # lie on the right, next to the spines.
 proc bank {x0 y0} {
     global unit_l unit_pitch unit_span
-    set ends {}
     foreach {first upper lower} {0 RANGE_BUF JOIN 4 RANGE_N JOIN_N} {
         for {set k 0} {$k < 4} {incr k} {
             set unit [expr {$first + $k}]

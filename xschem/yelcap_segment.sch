@@ -168,7 +168,7 @@ T {switch and hold} 1560 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -780 0 0 {name=MTN
 L=0.15
 W=60
-nf=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,7 +191,7 @@ near light load: a pole above 350 MHz with the
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=MTP
 L=0.25
 W=120
-nf=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

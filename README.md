@@ -249,7 +249,7 @@ beside the transistors. The pole calculator is
 
 `make sim` netlists the schematics, draws the layouts, compiles the model,
 synthesises the register into build/ and runs every bench at the typical
-corner, printing the table (about 7 minutes on 8 cores, most of it the
+corner, printing the table (about 5 minutes on 8 cores, most of it the
 whole-IP function bench). `make layout` runs the Magic scripts, `make
 model` compiles the model and `make ctrl` builds the register's SPICE
 netlist. `make test` runs `make check` (the known-answer tests of the bench

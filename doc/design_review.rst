@@ -362,9 +362,11 @@ unless a row says otherwise.
        5 kOhm, 0.3 pF mux halved it.
      - minor
      - A tree of 62 nfet_01v8_lvt switches 2 um wide and a 0.66 pF MIM from
-       VOUT to the top of the section, which keeps the pole at 160 MHz at
-       slow_cold against 67 MHz untrimmed (failure note 14). The VFB break
-       at codes 0 and 31 reads at least 86.4 deg (fast_cold, code 0).
+       VOUT to the top of the section, which keeps the pole well above the
+       67 MHz of the untrimmed divider (failure note 14; the 160 MHz first
+       given there was wrong, see R44: the drawn divider's pole is 89 MHz or
+       more). The VFB break at codes 0 and 31 reads at least 85.9 deg
+       (fast_cold, code 0).
      - row phase_margin_code_ends (VFB break, codes 0 and 31, slow_cold and
        fast_cold)
    * - R27

@@ -167,7 +167,9 @@ section, and with the tap routes they put about 0.5 pF there. The VFB pole
 fell to 16 MHz at slow_cold, below the untrimmed divider's 67 MHz, and a
 tree of wider switches only added capacitance. A 0.66 pF MIM from VOUT to the
 top of the section now carries the divider's high frequencies past the
-string, which puts the VFB pole at 160 MHz at slow_cold. The margin at
+string, which puts the VFB pole above the untrimmed divider's (160 MHz as
+first written here; the divider bench on the drawn cell later read 89 MHz
+at slow_hot and code 16, into the EA's 0.16 pF). The margin at
 100 uA and tt is 77.9 deg with it, 72.7 deg without it and 76.7 deg with the
 untrimmed divider (loop bench on the schematic cells, before the standing
 load of note 12). The model's divider carries the MIM as a capacitor from

@@ -2,7 +2,24 @@
 # draw.tcl  Shared drawing and device-row procedures
 # ---------------------------------------------------------------------------
 
-set pad_shift 0.0
+# Routing grid (um)
+set track_pitch 0.8
+set track_width 0.4
+set stub_width  0.3
+set spine_pitch 1.0
+set spine_width 0.5
+set pad_shift   0.0
+
+# Device outlines, relative to the gate centre, from the kit's MOS generator
+# with botc 0: pad bottom, pad top, outline bottom, x margin beyond the
+# outer contacts. A kind of p or n is the lvt device.
+set outline(p)         {0.205 0.435 0.31 0.325}
+set outline(n)         {0.16  0.39  0.13 0.145}
+set outline(pfet_01v8) $outline(p)
+set outline(nfet_01v8) $outline(n)
+
+set buses  [dict create]
+set spines [dict create]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers

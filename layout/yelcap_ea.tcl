@@ -7,22 +7,7 @@ set gds_file   build/gds/$cell.gds
 set plot_file  build/layout/$cell.pnm
 set plot_width 400
 
-# Routing grid (um)
-set track_pitch 0.8
-set track_width 0.4
-set stub_width  0.3
-set spine_pitch 1.0
-set spine_width 0.5
-set center_x    24.5
-
-# Device outline, relative to the gate centre, from the kit's MOS generator
-# with botc 0: pad bottom, pad top, outline bottom, x margin beyond the
-# outer contacts
-set outline(p) {0.205 0.435 0.31 0.325}
-set outline(n) {0.16  0.39  0.13 0.145}
-
-set buses  [dict create]
-set spines [dict create]
+set center_x   24.5
 
 source layout/draw.tcl
 

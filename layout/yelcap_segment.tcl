@@ -12,23 +12,8 @@ set plot_file  build/layout/$cell.pnm
 set plot_width 600
 set strap_max  0.5
 
-# Routing grid (um)
-set track_pitch 0.8
-set track_width 0.4
-set stub_width  0.3
-set spine_pitch 1.0
-set spine_width 0.5
-set pad_shift   0.1
-
-# Device outlines for the row procedures: pad bottom, pad top, outline
-# bottom, x margin
-set outline(p)             {0.205 0.435 0.31 0.325}
-set outline(n)             {0.16  0.39  0.13 0.145}
-set outline(pfet_01v8)     $outline(p)
-set outline(nfet_01v8)     $outline(n)
-
-set buses  [dict create]
-set spines [dict create]
+# Outer via pads moved clear of the neighbouring stub of a short device
+set pad_shift 0.1
 
 # Switch block left of the array, spines between them
 set spine_order {VSS RANGE RANGE_N RANGE_BUF JOIN JOIN_N VG GATE VIN}

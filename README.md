@@ -44,7 +44,7 @@ yelcap_segment and yelcap_div, with their wiring capacitance, together with
 the schematic bias generator, at the five locked corners, with 50
 fixed-seed mismatch samples at slow_cold where the row asks for them. The
 sign-off words every status "on the schematic" because the bias generator
-is not drawn. The whole-IP rows (the first two and the five that begin with
+is not drawn. The whole-IP rows (the first two and the four that begin with
 "Whole IP") add the register at transistor level and load every word
 through it. Rows that begin with "High range" run with RANGE = 1 and the
 loads doubled; the others run in the standard range at code 16, as the

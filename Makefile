@@ -4,23 +4,23 @@
 
 CELLS    := yelcap_bias yelcap_ea yelcap_pass yelcap_segment yelcap_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := yelcap_ea yelcap_pass yelcap_segment yelcap_div
+DRAWN    := yelcap_ea yelcap_pass yelcap_segment yelcap_div yelcap_ctrl
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
-CHECKS   := check-measures check-straps check-poles check-trim check-netlist check-rtl
+CHECKS   := check-measures check-straps check-poles check-trim check-reset check-logic check-rtl
 
 MODEL    := build/model/yelcap.osdi
 FIT      := build/model/fit
 CORNERS  := tt,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: all netlists layout model ctrl plots sim crossings curves model-curves gnuplot poles rejection stability \
+.PHONY: all netlists layout model flow plots sim crossings curves model-curves gnuplot poles rejection stability \
         check $(CHECKS) test clean
 
-all: netlists layout model ctrl
+all: netlists layout model
 
 netlists: $(NETLISTS) build/xschem/yelcap_bias.fixture.spice
 
@@ -47,18 +47,18 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@: not written"; exit 1; }
 
-# Register: Yosys on the kit's typical Liberty, then SPICE over the kit's
-# cell netlists
+# Register: the kit's stock OpenROAD flow (sky130hd) on the RTL, to the
+# routed layout, gate-level netlist and CDL in build/flow, and OpenSTA at
+# the slow and fast corners. The routed layout is then written again by
+# Magic with its pin stubs drawn (layout/yelcap_ctrl.tcl).
 CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-ctrl: build/ctrl/yelcap_ctrl.spice
+flow: build/flow/yelcap_ctrl.spice
 
-build/ctrl/yelcap_ctrl.v: rtl/yelcap_ctrl.sv flow/synth.tcl
-	@mkdir -p build/ctrl
-	yosys -q -l build/ctrl/yosys.log -c flow/synth.tcl || { rm -f $@; exit 1; }
+build/flow/yelcap_ctrl.spice: rtl/yelcap_ctrl.sv flow/config.mk flow/yelcap_ctrl.sdc flow/flow.tcl
+	tclsh flow/flow.tcl build/flow
 
-build/ctrl/yelcap_ctrl.spice: build/ctrl/yelcap_ctrl.v flow/netlist.tcl
-	tclsh flow/netlist.tcl $< $(CTRL_CELLS) $@
+build/gds/yelcap_ctrl.gds: build/flow/yelcap_ctrl.spice
 
 # Verilog-A model
 model: $(MODEL)
@@ -70,7 +70,7 @@ $(MODEL): model/yelcap.va
 # Layout plots for the README, outside CI: Magic draws PNM in colour only
 # with a display, so the scripts run again under a virtual X server
 # (Debian's xvfb), and netpbm turns the PNM into PNG.
-plots: netlists
+plots: netlists flow
 	@mkdir -p build/gds build/layout
 	@for cell in $(DRAWN); do \
 	  xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
@@ -81,7 +81,7 @@ plots: netlists
 	done
 
 # Every bench at the typical corner, without mismatch
-sim: netlists layout ctrl model
+sim: netlists layout model
 	signoff sim signoff/yelcap.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
@@ -92,11 +92,11 @@ CROSSINGS := $(shell awk '/^\[\[corner\]\]/ { corner = 1; next } \
                 corner && /^name/ { gsub(/.*= *"|"/, ""); print; corner = 0 }' \
                 signoff/yelcap_crossings.toml | paste -sd, -)
 
-crossings: netlists layout ctrl
+crossings: netlists layout
 	@mkdir -p build/crossings
 	{ sed -e 's/"yelcap_div"\]/"yelcap_div", "yelcap_ctrl"]/' \
 	      -e '/^\[spice\]/a include = ["$(CTRL_CELLS)"]' signoff/yelcap_crossings.toml; \
-	  printf '\n[[cell]]\nname = "yelcap_ctrl"\nschematic = "build/ctrl/yelcap_ctrl.spice"\n'; \
+	  printf '\n[[cell]]\nname = "yelcap_ctrl"\nschematic = "build/flow/yelcap_ctrl.spice"\nlayout = "build/gds/yelcap_ctrl.gds"\nparasitics = "c"\n'; \
 	  for bench in function loadstep startup; do \
 	    printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; \
 	  done; } > build/crossings/transient.toml
@@ -166,8 +166,8 @@ poles: $(MODEL) netlists layout
 	@cat doc/poles.rst
 
 # Known-answer tests of the bench measurements, the trim bench, the strap
-# calculation, the pole calculator and the register's netlister, and the
-# register's RTL bench, each its own target so that make -j runs them
+# calculation, the pole calculator, the register's reset test and logic
+# bench, and the register's RTL bench, each its own target so that make -j runs them
 # side by side
 check: $(CHECKS)
 
@@ -183,19 +183,22 @@ check-poles:
 check-trim:
 	tclsh tests/trim.test
 
-check-netlist:
-	tclsh tests/netlist.test
+check-reset: build/flow/yelcap_ctrl.spice
+	tclsh tests/reset.test
+
+check-logic: $(MODEL)
+	tclsh tests/logic.test
 
 check-rtl:
-	@mkdir -p build/ctrl
-	iverilog -g2012 -Wall -Wno-timescale -o build/ctrl/yelcap_ctrl_tb.vvp rtl/yelcap_ctrl.sv tests/yelcap_ctrl_tb.sv
-	vvp -n build/ctrl/yelcap_ctrl_tb.vvp
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o build/rtl/yelcap_ctrl_tb.vvp rtl/yelcap_ctrl.sv tests/yelcap_ctrl_tb.sv
+	vvp -n build/rtl/yelcap_ctrl_tb.vvp
 
 # The tests and the builds side by side, then the sign-off of every
 # configuration, one after another since each uses every core, and then
 # the open items
 test:
-	@$(MAKE) --no-print-directory -j$(JOBS) check netlists layout model ctrl
+	@$(MAKE) --no-print-directory -j$(JOBS) check netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

@@ -7,12 +7,6 @@ Yelcap function bench
 .include rail.inc
 .option num_threads=1
 
-* The kit's cell netlists carry no junction areas, so some inner nodes of
-* the register's flip-flops have almost no capacitance and can flip
-* between time points: with steps of up to 10 ns SDO read back a wrong bit
-* at fast_hot. 1 fF on every node stands in for the missing junctions.
-.option cshunt=1e-15
-
 * Supply ramp and reference
 Vsupply vsrc 0 pwl(0 0 10u {vdd})
 Rsupply vsrc vin 0.5

@@ -6,5 +6,6 @@
 
 .subckt yelcap VIN VOUT VREF VSS RST_N SCK SDI LE SDO
 Xcore VIN VOUT VOUT VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_core
-Xctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE  yelcap_ctrl
+* The register in the port order of the flow's routed netlist, its VDD on VIN
+Xctrl LE RANGE RST_N SCK SDI SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS VIN  yelcap_ctrl
 .ends yelcap

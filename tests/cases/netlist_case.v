@@ -1,9 +1,0 @@
-module folded(A, Y);
-  input A;
-  output Y;
-  wire mid;
-  wire MID;
-  sky130_fd_sc_hd__inv_1 first (.A(A), .Y(mid));
-  sky130_fd_sc_hd__inv_1 second (.A(mid), .Y(MID));
-  sky130_fd_sc_hd__inv_1 third (.A(MID), .Y(Y));
-endmodule

@@ -1,5 +1,0 @@
-module joined(A, Y);
-  input A;
-  output Y;
-  assign Y = A;
-endmodule

@@ -1,5 +1,0 @@
-module undeclared(A, Y);
-  input A;
-  output Y;
-  sky130_fd_sc_hd__inv_1 gate (.A(A), .Y(floating));
-endmodule

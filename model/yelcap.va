@@ -142,24 +142,106 @@ module yelcap_pass_va(VIN, VG, VOUT, VSS);
 endmodule
 
 // ---------------------------------------------------------------------------
-// Feedback divider
+// Second pass segment of the high range, joined by RANGE
 // ---------------------------------------------------------------------------
 
-module yelcap_div_va(VOUT, VFB, VSS);
-    inout VOUT, VFB, VSS;
-    electrical VOUT, VFB, VSS;
+module yelcap_segment_va(VIN, VG, VOUT, VSS, RANGE);
+    inout VIN, VG, VOUT, VSS, RANGE;
+    electrical VIN, VG, VOUT, VSS, RANGE;
+    electrical JOIN, GATE;
 
-    parameter real rtop   = 30e3 from (0:inf);     // ohm
-    parameter real rbot   = 30e3 from (0:inf);     // ohm
+    // Channel and gate capacitances, as the pass device's (the same size)
+    parameter real ispec  = 1e-3   from (0:inf);   // A
+    parameter real vt     = 0.45;                  // V
+    parameter real n      = 1.3    from (0:inf);
+    parameter real lambda = 0.1    from [0:inf);   // 1/V
+    parameter real cgs0   = 0.5e-12 from [0:inf);  // F
+    parameter real cgsch  = 1e-12   from [0:inf);  // F
+    parameter real cgd0   = 0.2e-12 from [0:inf);  // F
+    parameter real cgdch  = 0.0     from [0:inf);  // F
+
+    // Range switch
+    parameter real tjoin  = 0.4e-6 from (0:inf);   // s, RANGE to the switch's control
+    parameter real ron    = 100    from (0:inf);   // ohm, VG to the segment gate, joined
+    parameter real roff   = 1e6    from (0:inf);   // ohm, segment gate to VIN, held off
+    parameter real vlogic = 0.05   from (0:inf);   // V, width of the RANGE threshold at VIN / 2
+    parameter real cin    = 5e-15  from [0:inf);   // F, RANGE to VSS
+
+    localparam real rstate = 1e3;
+
+    real range, joined, vsg, vsd, slope, forward, reverse, share;
+
+    analog begin
+        // RANGE read against half the supply, then the control's delay
+        // as one time constant: JOIN runs from 0 (held off) to 1 (joined)
+        range = `sigmoid((V(RANGE, VSS) - V(VIN, VSS) / 2) / vlogic);
+        I(JOIN, VSS) <+ (V(JOIN, VSS) - range) / rstate;
+        I(JOIN, VSS) <+ tjoin / rstate * ddt(V(JOIN, VSS));
+        joined = `sigmoid((V(JOIN, VSS) - 0.5) / 0.05);
+
+        // Switch from VG, and the pull-up that holds the gate off
+        I(VG, GATE)  <+ joined * V(VG, GATE) / ron;
+        I(VIN, GATE) <+ (1.0 - joined) * V(VIN, GATE) / roff;
+
+        // Channel and gate charge, as in yelcap_pass_va
+        vsg = V(VIN, GATE);
+        vsd = V(VIN, VOUT);
+        slope = 2.0 * n * $vt;
+        forward = `softplus((vsg - vt) / slope);
+        reverse = `softplus((vsg - vt - n * vsd) / slope);
+        I(VIN, VOUT) <+ ispec * (forward * forward - reverse * reverse)
+                      * (1.0 + lambda * sqrt(vsd * vsd + 1e-6));
+        share = `sigmoid((vsg - vt) / slope);
+        I(VIN, GATE)  <+ ddt(cgs0 * vsg + cgsch * slope * forward);
+        I(GATE, VOUT) <+ ddt((cgd0 + cgdch * share) * V(GATE, VOUT));
+
+        I(RANGE, VSS) <+ cin * ddt(V(RANGE, VSS));
+    end
+endmodule
+
+// ---------------------------------------------------------------------------
+// Feedback divider with its 5-bit trim
+// ---------------------------------------------------------------------------
+
+module yelcap_div_va(VIN, VOUT, VFB, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
+    inout VIN, VOUT, VFB, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+    electrical VIN, VOUT, VFB, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+
+    parameter real rtotal = 60e3 from (0:inf);     // ohm, VOUT to VSS
+    parameter real ratio0 = 0.49 from (0:1);       // VFB / VOUT at code 0
+    parameter real rstep  = 6e-4 from (-0.1:0.1);  // change of the ratio for each code
     parameter real cfb    = 20e-15 from [0:inf);   // F
     parameter real cff    = 0 from [0:inf);        // F, VOUT to VFB
     parameter real gbleed = 0 from [0:inf);        // S, standing load
+    parameter real vlogic = 0.05 from (0:inf);     // V, width of each bit's threshold at VIN / 2
+    parameter real cin    = 5e-15 from [0:inf);    // F, each TRIM pin to VSS
+
+    real half, code, ratio, rtop, rbot;
 
     analog begin
+        // Code from the five pins, each read against half the supply
+        half = V(VIN, VSS) / 2;
+        code =  1.0 * `sigmoid((V(TRIM0, VSS) - half) / vlogic)
+              + 2.0 * `sigmoid((V(TRIM1, VSS) - half) / vlogic)
+              + 4.0 * `sigmoid((V(TRIM2, VSS) - half) / vlogic)
+              + 8.0 * `sigmoid((V(TRIM3, VSS) - half) / vlogic)
+              + 16.0 * `sigmoid((V(TRIM4, VSS) - half) / vlogic);
+
+        // The tap moves along the string, which keeps its total resistance
+        ratio = ratio0 + rstep * code;
+        rbot  = rtotal * ratio;
+        rtop  = rtotal * (1.0 - ratio);
+
         I(VOUT, VFB) <+ V(VOUT, VFB) / rtop;
         I(VOUT, VFB) <+ cff * ddt(V(VOUT, VFB));
         I(VFB, VSS)  <+ V(VFB, VSS) / rbot;
         I(VFB, VSS)  <+ cfb * ddt(V(VFB, VSS));
         I(VOUT, VSS) <+ gbleed * V(VOUT, VSS);
+
+        I(TRIM0, VSS) <+ cin * ddt(V(TRIM0, VSS));
+        I(TRIM1, VSS) <+ cin * ddt(V(TRIM1, VSS));
+        I(TRIM2, VSS) <+ cin * ddt(V(TRIM2, VSS));
+        I(TRIM3, VSS) <+ cin * ddt(V(TRIM3, VSS));
+        I(TRIM4, VSS) <+ cin * ddt(V(TRIM4, VSS));
     end
 endmodule

@@ -2,8 +2,8 @@
 * yelcap_cells.spice  Model blocks under the transistor cells' names
 * ---------------------------------------------------------------------------
 
-* The fitted .model cards yelcap_ea_fit, yelcap_pass_fit and yelcap_div_fit
-* are included beside this file. The benches then run on the model unchanged.
+* The fitted .model cards yelcap_ea_fit, yelcap_pass_fit, yelcap_seg_fit
+* and yelcap_div_fit are included beside this file. The benches then run on the model unchanged.
 
 .subckt yelcap_bias VIN VSS VBP VBN
 * The bias current is part of the EA model's supply current, and these
@@ -20,12 +20,11 @@ Nea VIN VSS VREF VFB VOUT VG yelcap_ea_fit
 Npass VIN VG VOUT VSS yelcap_pass_fit
 .ends yelcap_pass
 
-* The second segment is held off in the standard range, where the model is
-* fitted, and is left out.
+* RANGE and TRIM0 to TRIM4 are read as levels against half of VIN.
 .subckt yelcap_segment VIN VG VOUT VSS RANGE
+Nseg VIN VG VOUT VSS RANGE yelcap_seg_fit
 .ends yelcap_segment
 
-* The model carries the divider at code 16, the trim inputs are not read.
 .subckt yelcap_div VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-Ndiv VOUT VFB VSS yelcap_div_fit
+Ndiv VIN VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 yelcap_div_fit
 .ends yelcap_div

@@ -302,3 +302,66 @@ high range's from 123.63 to 123.80 mV and the settling times by under
 0.01 us; the range change's excursion at slow_cold moved from 45.64 to
 44.76 mV, its figure least resolved by the longer steps. CI then took
 18 min 40 s and 7,850 s (clean clone of commit 878b234).
+
+22. Register pins beside the power grid
+=======================================
+
+The stock flow's first layout of the register put its pins on met3 along
+the right edge, where the detailed router reported spacing violations
+between the pins and the VSS via stacks of the power grid. flow/config.mk
+now keeps the pins off the left and right edges (PLACE_PINS_ARGS), so they
+sit on met2 at the top and bottom, and the router reports none.
+
+23. Register pin labels off their metal
+=======================================
+
+The flow streams each pin as a pin shape alone (69/16 on met2), past the end
+of its routed wire, so the sign-off's extraction found the port labels off
+metal. layout/yelcap_ctrl.tcl reads the flow's GDS into Magic, which takes a
+pin shape as metal, and writes the top cell again with the stub drawn under
+each label; the kit's cells are copied unchanged.
+
+24. The stock flow under a parallel make
+========================================
+
+Run from ``make -j8``, the stock flow inherited MAKEFLAGS and asked for a
+step's result before the step's rule had run, and stopped. flow/flow.tcl
+now unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls
+the flow's make, which then runs its steps in order.
+
+25. Register layout failing the kit's DRC
+=========================================
+
+The first ``signoff run signoff/yelcap_ctrl.toml`` failed DRC on the
+register: 20 licon.8a markers in Magic and one nsdm.1 and one psdm.1 in
+KLayout. The licon.8a pairs sat in the ten clkdlybuf4s15_1 port buffers: the
+stock flow's platform carries its own copy of the cell GDS, which differs
+from the kit's in six cells, that one among them, and the kit's copy passes
+alone. flow/flow.tcl now gives the flow the kit's cell GDS (GDS_FILES on
+make's command line). The nsdm and psdm notches, 0.1 um wide, were shapes of
+the top cell that Magic's GDS writer had added where the cells' implants
+meet, beside two tap cells; layout/yelcap_ctrl.tcl now writes with
+``cif *hier write disable`` and ``cif *array write disable``, and
+``signoff run signoff/yelcap_ctrl.toml --only drc`` passes.
+
+26. Extracted register missing bits at the default step control
+===============================================================
+
+The register's word bench (benches/ctrl_word.sp) on the extracted register
+at tt read 111111 back for the word 101101: with steps of up to 2 ns and
+the default truncation-error tolerance, a flip-flop of the extracted netlist
+kept its 1 through the next clock edge with D at 0, where a run with steps
+of 0.5 ns took the 0. The same deck on the flow's routed netlist read the
+word back right. The bench now sets trtol to 1, as the function bench does
+since note 16, and reads the word back at tt.
+
+27. The logic bench's co-simulation left unconnected
+====================================================
+
+The logic bench's own tests first failed in a scratch folder whose name held
+capital letters: ngspice reads a .model line in lower case, so d_cosim's
+path to the compiled registers named no file, and ngspice went on with its
+inputs and outputs unconnected ("mismatched XSPICE/co-simulator input
+counts: 5/0"), which made 645 checks fail. The compiled registers now sit in
+the deck's own folder and d_cosim is given their file name alone, and the
+bench fails when ngspice reports the mismatch.

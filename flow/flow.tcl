@@ -50,8 +50,16 @@ file mkdir $out
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
     unset -nocomplain env($name)
 }
+# The layout is streamed with the kit's own cell GDS: the stock platform's
+# copy differs from it in six cells, among them the clkdlybuf4s15_1 that
+# the flow takes for its port buffers, whose poly contacts fail licon.8a.
+# A variable on make's command line overrides the platform's assignment.
+set cell_gds [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+if {![file exists $cell_gds]} {
+    fail "the kit's cell GDS $cell_gds is missing"
+}
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$out YELCAP_ROOT=$root]
+    WORK_HOME=$out YELCAP_ROOT=$root GDS_FILES=$cell_gds]
 if {[catch {exec {*}$make finish [file join $results 6_final.cdl] >& [file join $out flow.log]}]} {
     fail "the flow failed, see [file join $out flow.log]"
 }

@@ -27,6 +27,11 @@ proc build {} {
     foreach key {GDS_FILE GDS_START GDS_END} {
         property $key {}
     }
+    # No shapes of the top cell's own from the cells' interactions: Magic
+    # otherwise adds implant pieces where the kit's cells meet, which left
+    # nsdm and psdm notches 0.1 um wide beside the tap cells
+    cif *hier write disable
+    cif *array write disable
     gds write $gds_file
     select top cell
     expand

@@ -375,15 +375,26 @@ unless a row says otherwise.
      - minor
      - RST_N sets the shift and the shadow register to TRIM = 16, RANGE = 0.
      - the RTL bench tests/yelcap_ctrl_tb.sv in `make test` (latch with no
-       shift after reset); the locked logic bench, open
+       shift after reset); the logic bench (row logic_bench), which latches
+       with nothing shifted after reset and checks code 16 on both
+       registers' pins and the model's output; its test case
+       shift-reset-zero in tests/logic.test, a register whose shift
+       register resets to zero, which the bench catches there
    * - R28
      - SDO changed on the edge that the next register of a chain samples.
      - minor
      - SDO comes from a flip-flop on the falling edge of SCK, reset to the
        reset word's first bit.
      - the RTL bench, which chains two registers with SCK 25 ns early and
-       late; the function bench reads SDO back at transistor level; the
-       flow's slack rows, open
+       late; the logic bench (row logic_bench), which chains two registers
+       with the second SCK 20 ns late, checks both SDOs before and after
+       every rising edge against its reference, and loads a twelve-bit word
+       through the chain; its test case sdo-rising in tests/logic.test, a
+       register with SDO on the rising edge, which fails there on SDO2 and
+       on the second register's word; the function bench and the
+       register's word bench (signoff/yelcap_ctrl.toml) read SDO back at
+       transistor level; rows flow_slack_slow and flow_slack_fast, with
+       SDO's output delay and hold in flow/yelcap_ctrl.sdc
    * - R29
      - The cells' Liberty stops at 1.95 V and 100 C.
      - minor
@@ -395,10 +406,12 @@ unless a row says otherwise.
    * - R30
      - The flow bench would judge its own netlist, not the one simulated.
      - minor
-     - Until the flow exists the function bench simulates the synthesised
-       netlist that make builds; the flow bench is to print whether its
-       routed netlist equals it.
-     - the flow rows, open in signoff/pending
+     - The flow bench runs the stock flow again in its own folder and
+       prints flow.netlist_same, 1 when its routed netlist equals the one
+       that ``make flow`` left in build/flow for the other benches; the
+       function bench simulates that netlist's layout, extracted.
+     - project row flow_netlist; rows flow_violations, flow_slack_slow and
+       flow_slack_fast
    * - R31
      - With 31 fine units code 16 sits half a step off the ratio of 2.
      - minor

@@ -12,7 +12,7 @@ set cell      yelcap_ctrl
 set flow_gds  build/flow/$cell.gds
 set gds_file  build/gds/$cell.gds
 set plot_file build/layout/$cell.pnm
-set plot_width 800
+set plot_width 400
 
 proc build {} {
     global cell flow_gds gds_file plot_file plot_width

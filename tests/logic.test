@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # logic.test  Known-answer tests of the logic bench
 # ---------------------------------------------------------------------------
-# The bench runs on the fitted cards of tests/cases/logic_params.spice, so
+# The bench runs on the fitted cards of tests/cases/logic_cards.lib, so
 # that no fit is made here, with the kit's tt models.
 
 package require Tcl 8.6
@@ -12,7 +12,7 @@ namespace import ::tcltest::*
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set bench   [file join $root benches logic.tcl]
 set cases   [file join $root tests cases]
-set params  [file join $cases logic_params.spice]
+set params  [file join $cases logic_cards.lib]
 set scratch [fileutil::maketempdir -prefix logic]
 
 set header [file join $scratch header.spice]

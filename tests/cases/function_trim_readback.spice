@@ -74,8 +74,9 @@ Scode x     VFB  VSS  TRIM4  low_code
 .ends yelcap_div
 
 * Register that loads code 0 at the first latch and code 16 at the second,
-* with SDO and TRIM1 as described above
-.subckt yelcap_ctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
+* with SDO and TRIM1 as described above, in the port order of the flow's
+* routed netlist (VIN on its VDD)
+.subckt yelcap_ctrl LE RANGE RST_N SCK SDI SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS VIN
 Vtrim4  TRIM4  VSS  pwl(0 1.8 20.702u 1.8 20.704u 0 27.702u 0 27.704u 1.8)
 Vsdo    SDO    VSS  pwl(0 1.8 20.1u 1.8 20.102u 0 27.25u 0 27.252u 1.8 33.2u 1.8 33.202u 0)
 Vtrim1  TRIM1  VSS  0.4

@@ -39,11 +39,12 @@ Csdo   sdo   0 50f
 .csparam supply={vdd}
 
 .control
-* Steps of up to 2 ns between edges, with the truncation error held tight
+* Steps of up to 10 ns between edges, with the truncation error held tight
 * (trtol 1) so that the steps shorten where the flops switch: at the
-* default trtol the extracted flops missed bits at tt.
+* default trtol, even with steps of up to 2 ns, the extracted flops missed
+* bits at tt.
 option trtol=1
-tran 1n 2.1u 0 2n
+tran 1n 2.1u 0 10n
 
 * Outputs TRIM4 to TRIM0 and RANGE in reset, just before the second latch
 * and after it, each within 10% of the supply of its level

@@ -628,10 +628,17 @@ end
         set vout_code($view,$code) [need $ends vout_$code ${view}_codes]
     }
 
+    # Likewise a loop that the loop deck finds out of regulation gives no
+    # margin; no row judges the model's margins, which are printed beside
+    # the transistors' for the datasheet
     foreach load $loads {
         set loop [simulate ${view}_loop_$load $view [bench_body loop [list iload $load]]]
-        set pm($view,$load)  [need $loop pm_deg ${view}_loop_$load]
-        set ugf($view,$load) [need $loop ugf_mhz ${view}_loop_$load]
+        if {[dict exists $loop pm_deg] && [dict exists $loop ugf_mhz]} {
+            set pm($view,$load)  [dict get $loop pm_deg]
+            set ugf($view,$load) [dict get $loop ugf_mhz]
+        } else {
+            puts "note: ${view}_loop_$load printed no pm_deg or ugf_mhz, see [file join $dir ${view}_loop_$load deck.log]"
+        }
     }
 
     # A rail that the psrr deck finds out of regulation gives no rejection
@@ -668,10 +675,12 @@ foreach code {0 31} {
     puts [format "code_%d_move_transistors_mv = %.4g" $code [expr {$move(transistors) * 1000}]]
 }
 foreach load $loads {
-    puts [format "pm_%s_deg = %.4g" $load $pm(model,$load)]
-    puts [format "pm_%s_transistors_deg = %.4g" $load $pm(transistors,$load)]
-    puts [format "ugf_%s_mhz = %.4g" $load $ugf(model,$load)]
-    puts [format "ugf_%s_transistors_mhz = %.4g" $load $ugf(transistors,$load)]
+    foreach view {model transistors} suffix {"" _transistors} {
+        if {[info exists pm($view,$load)]} {
+            puts [format "pm_%s%s_deg = %.4g" $load $suffix $pm($view,$load)]
+            puts [format "ugf_%s%s_mhz = %.4g" $load $suffix $ugf($view,$load)]
+        }
+    }
 }
 foreach frequency {10k 100k} {
     foreach view {model transistors} suffix {"" _transistors} {

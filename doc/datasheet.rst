@@ -56,8 +56,9 @@ from the CI run named in section 5.
 - Serial register with SDO for a chain, reset to the untrimmed standard part
 - Views: xschem schematics, SPICE netlists, Magic layout scripts with
   extracted netlists for every analog leaf but the bias generator,
-  SystemVerilog RTL with its gate-level netlist, a Verilog-A model fitted
-  at each corner, and a pole calculator
+  SystemVerilog RTL with its routed layout and netlists from the kit's
+  stock OpenROAD flow, a Verilog-A model fitted at each corner with the
+  trim and range inputs, and a pole calculator
 
 3. Pins and register
 ====================
@@ -126,6 +127,74 @@ edge with LE high, so the analog blocks see only whole words.
      - 0 for the standard range (100 uA to 10 mA), 1 for the high range
        (200 uA to 20 mA), which joins the second pass segment.
 
+3.1 Register timing
+-------------------
+
+The register's timing comes from the kit's stock OpenROAD flow
+(flow/flow.tcl, the flow bench of signoff/yelcap.toml, in the CI run of
+section 5): OpenSTA on the routed netlist with its extracted wiring, at the
+kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, each
+alone, with a 5% derate and the constraints of flow/yelcap_ctrl.sdc: SCK at
+10 MHz with 0.5 ns of setup and 0.1 ns of hold uncertainty, SDI and LE
+changed 40 to 60 ns after a rising edge of SCK, and SDO into a next register
+that needs 10 ns before and after its rising edge. The kit's Liberty ends at
+1.60 V and 1.95 V, so 1.62 V and 1.98 V are shown at transistor level
+instead: the whole-IP function bench and the register's word bench
+(signoff/yelcap_ctrl.toml) load and read back words at all five corners.
+
+The figures below are worked from the flow bench's slack figures and the
+SDC's delays, uncertainties included. A setup time at SDI or LE is the 40 ns
+from the latest change to the next rising edge less the setup slack, and a
+hold time the 40 ns from the rising edge to the earliest change less the
+hold slack; a negative hold time means that the pin may change that long
+before the edge. SDO changes after the falling edge of SCK: by 39.5 ns less
+its setup slack at most, and no sooner than its hold slack less 39.9 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - Slow
+     - Fast
+     - Flow bench figure
+   * - SDI setup before the rising edge of SCK
+     - 1.15 ns
+     - 0.82 ns
+     - sdi_setup_CORNER_ns
+   * - SDI hold after the rising edge
+     - 0.04 ns
+     - 0.12 ns
+     - sdi_hold_CORNER_ns
+   * - LE setup before the rising edge
+     - 2.10 ns
+     - 1.06 ns
+     - le_setup_CORNER_ns
+   * - LE hold after the rising edge
+     - -0.58 ns
+     - -0.14 ns
+     - le_hold_CORNER_ns
+   * - SDO valid after the falling edge of SCK, at most
+     - 2.64 ns
+     - 1.03 ns
+     - sdo_setup_CORNER_ns
+   * - SDO held after the falling edge, at least
+     - 2.04 ns
+     - 0.83 ns
+     - sdo_hold_CORNER_ns
+   * - Worst setup and hold slack inside the register
+     - 0.90 ns (hold)
+     - 0.21 ns (hold)
+     - slack_CORNER_ns
+
+SCK may run at up to 10 MHz, the period that the flow closes, and may stop
+in either level between words. Change SDI and LE on the falling edge of SCK,
+as the next register of a chain sees SDO change. RST_N is asynchronous: it
+may be asserted at any time, and is released while SCK is idle, at least one
+SCK period before the first rising edge (the SDC takes it as a false path).
+TRIM and RANGE are static controls of the analog core; the core settles on
+a new word within microseconds (section 10).
+
 4. Block diagram
 ================
 
@@ -176,7 +245,7 @@ as static levels, and the register sets them.
      - Second pass device, a copy of the first, joined to VG by a
        transmission gate and held off by a weak pull-up to VIN. Its gate
        moves between VIN and VG over about 0.5 us, so a range change reaches
-       the loop as a slow step. Drawn, 90.26 x 90.37 um.
+       the loop as a slow step. Drawn, 90.26 x 113.17 um.
    * - yelcap_div
      - VIN VOUT VFB VSS TRIM0 to TRIM4
      - res_high_po 2:1 string of 60 kOhm with a fine section of 32 equal
@@ -185,9 +254,11 @@ as static levels, and the register sets them.
        load of about 36 kOhm. Its VOUT is the core's VSENSE, a line of its
        own to the VOUT pin. Drawn, 275.33 x 98.97 um.
    * - yelcap_ctrl
-     - VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE
-     - SystemVerilog register (rtl/yelcap_ctrl.sv) synthesised by Yosys
-       onto 26 sky130_fd_sc_hd cells, simulated on the kit's cell netlists.
+     - LE RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN)
+     - SystemVerilog register (rtl/yelcap_ctrl.sv) placed and routed by the
+       kit's stock OpenROAD flow on sky130_fd_sc_hd: 57 cells (13
+       flip-flops, 12 multiplexers, 10 port buffers, 3 clock buffers, 3
+       other gates and 16 taps), 43.5 um square, simulated extracted.
 
 5. Electrical characteristics
 =============================
@@ -200,8 +271,8 @@ with the kit's high resistor and capacitor corners at the slow ones and the
 low ones at the fast ones. Every figure simulates the extracted yelcap_ea,
 yelcap_pass, yelcap_segment and yelcap_div with their wiring capacitance,
 together with the schematic bias generator with its estimated wire loads,
-and the whole-IP rows add the register's gate-level netlist on the kit's
-cell netlists. The benches feed VIN through 0.5 Ohm and VREF through
+and the whole-IP rows add the register extracted from the stock flow's
+routed layout, with its cells' junctions and its wiring capacitance. The benches feed VIN through 0.5 Ohm and VREF through
 2 kOhm, and put the layout's strap allowance of 0.5 Ohm at the VIN and VOUT
 pins. The core's benches sense the output at the pin, so the strap's drop
 lies inside the loop; the whole-IP bench puts the allowance outside the
@@ -295,6 +366,11 @@ The drawn cells, plotted by Magic from the layout scripts (``make plots``).
 
 .. image:: yelcap_div_layout.png
 
+.. image:: yelcap_ctrl_layout.png
+
+The register as the kit's stock OpenROAD flow placed and routed it
+(43.5 um square), written again by layout/yelcap_ctrl.tcl.
+
 7. Verilog-A model
 ==================
 
@@ -318,9 +394,25 @@ so every bench runs on the model unchanged.
   charge, and Cc is in series with Rz from VG to VOUT.
 - yelcap_div_va: the divider's two resistors, its VFB capacitance, the MIM
   from VOUT to VFB and the standing load, fitted from the divider's DC
-  current, its admittance at VFB and its transfer from VOUT. The trim and
-  range inputs are not modelled yet: the model is the standard range at
-  code 16.
+  current, its admittance at VFB and its transfer from VOUT. TRIM0 to TRIM4
+  are read as levels against half of VIN through a logistic of 50 mV
+  width, ``code = sum 2^k / (1 + exp(-(V(TRIMk) - VIN/2) / 50 mV))``, and
+  the tap moves along the string, ``ratio = ratio0 + rstep code``, with
+  the total resistance kept; ratio0 and rstep are a straight line through
+  the ratios of the drawn divider at all 32 codes, fitted at each corner.
+- yelcap_segment_va: the second pass segment, with the pass device's EKV
+  and gate-charge parameters. RANGE, read against half of VIN in the same
+  way, sets a control state that follows it with one time constant, tjoin,
+  fitted to the drawn segment's switch drive; once the state passes one
+  half, the segment's gate joins VG through the switch's on-resistance,
+  ron, fitted from the switch and gate's time constant, and otherwise a
+  pull-up holds it at VIN. The model so carries the range change's
+  transient.
+
+OpenVAF compiles continuous-time models only (no transition, cross or
+timer), so every mode input is decoded with smooth functions of its
+voltage, and a register's output drives the model as it drives the
+transistors: a VIN-level voltage with real edges.
 
 The model bench (benches/model.tcl, the bench model of signoff/yelcap.toml)
 fits every parameter at each corner from block benches of the extracted EA
@@ -329,9 +421,11 @@ and into VG with VG held at the loop's 1 mA operating point, a 200 mV input step
 for Is, a sweep of VG for the swing, a 50 mV step of VOUT for the boost, the
 pass cell's AC with the channel off for Cc and Rz, its DC sweep for the EKV
 parameters, its AC at 100 uA, 1 mA and 10 mA for gm2, gds and the gate
-capacitances, and the divider and rail. It then runs the load step, the
-loop at three loads and the supply rejection on the model and on the
-transistors. The fit prints its residuals, which in the run below were
+capacitances, and the divider and rail. It also fits the
+segment (its switch and control delays) and the divider's ratio at all 32
+codes. It then runs the load step in both ranges, the output at codes 0, 16
+and 31, the loop at three loads and the supply rejection on the model and
+on the transistors. The fit prints its residuals, which in the run below were
 2.6 to 4.1% of the peak for the boost step and 5.7 to 11.1% rms for the
 pass current from 3 uA to 30 mA.
 
@@ -414,7 +508,8 @@ Each view is built from source by make.
        yelcap_div.tcl, with the shared procedures of layout/draw.tcl and
        layout/pass_array.tcl (``make layout``, build/gds/)
      - Magic Tcl scripts that place the kit's devices and write GDS with
-       every port labelled. The bias generator is not drawn.
+       every port labelled. The bias generator is not drawn. The register's
+       layout is the stock flow's (next rows).
    * - Extracted netlist
      - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and the
        configurations of yelcap_pass, yelcap_segment and yelcap_div) writes
@@ -431,12 +526,17 @@ Each view is built from source by make.
    * - Register RTL
      - rtl/yelcap_ctrl.sv
      - Synthesisable SystemVerilog, tested by tests/yelcap_ctrl_tb.sv in
-       Icarus.
-   * - Register netlist
-     - build/ctrl/yelcap_ctrl.v and yelcap_ctrl.spice (``make ctrl``)
-     - Yosys's gate-level netlist on sky130_fd_sc_hd (typical Liberty), and
-       the same written as SPICE over the kit's cell netlists with VIN on
-       VPWR and VPB, VSS on VGND and VNB. Not placed and routed yet.
+       Icarus and, around the model, by the logic bench (benches/logic.tcl).
+   * - Register layout and netlists
+     - build/flow/yelcap_ctrl.gds, .def, .v (gate level) and .spice
+       (routed, over the kit's CDL masters), and build/gds/yelcap_ctrl.gds
+       with the pin stubs drawn (``make flow layout``)
+     - The kit's stock OpenROAD flow (sky130hd) with flow/config.mk and
+       flow/yelcap_ctrl.sdc. VDD is the register's supply (VIN in the top
+       level), VSS its ground. The gate-level netlist simulates in Icarus
+       on the kit's cell models (the reset test); the SPICE netlist on the
+       kit's cell netlists; ``signoff extract signoff/yelcap_ctrl.toml
+       yelcap_ctrl`` writes the extracted one.
 
 10. Application notes
 =====================
@@ -518,20 +618,17 @@ After a 10 us input ramp the output settles within 2% in at most
 ==============
 
 At the commit of this datasheet signoff/pending, the project's list of
-open items, holds these entries:
+open items, holds one entry:
 
-- ``yelcap:spec:logic_bench``: the register's bench around the model, and the model's trim and range inputs that it needs, are not built yet
-- ``yelcap:spec:logic_reset``: the reset test on the flow's gate-level netlist is not built yet
-- ``yelcap:spec:flow_violations``: the register's OpenROAD flow script is not built yet
-- ``yelcap:spec:flow_slack_slow``: the register's OpenROAD flow script is not built yet
-- ``yelcap:spec:flow_slack_fast``: the register's OpenROAD flow script is not built yet
-- ``fault-logic``: the logic fault (shadow register loading on every SCK edge) waits for the logic bench
 - ``layout-yelcap_bias``: the bias generator is not drawn yet
 
 Beyond it, every figure above uses the schematic of the bias generator with
-its estimated wire loads. The register is simulated as the gate-level
-netlist of its synthesis on the kit's cell netlists, which carry no junction
-areas, with 1 fF on every node of the function bench. The sign-off's drawn
-checks run no antenna or density rules, and the block rows of the drawn
-cells simulate no mismatch. No noise figure is given. The curves of section
-6 and the crossings note name the runs that made them.
+its estimated wire loads. The whole-IP rows simulate the register extracted
+from the stock flow's layout, with the junctions and wiring capacitance of
+its cells and routes and no wire resistance. The register's timing rests on
+the kit's Liberty at 1.60 and 1.95 V; 1.62 and 1.98 V at -40 and 105 C are
+shown at transistor level only. The sign-off's drawn checks run no antenna
+or density rules on the analog cells (the flow's own antenna check covers
+the register), and the block rows of the drawn cells simulate no mismatch.
+No noise figure is given. The curves of section 6 and the crossings note
+name the runs that made them.

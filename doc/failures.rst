@@ -353,7 +353,8 @@ the default truncation-error tolerance, a flip-flop of the extracted netlist
 kept its 1 through the next clock edge with D at 0, where a run with steps
 of 0.5 ns took the 0. The same deck on the flow's routed netlist read the
 word back right. The bench now sets trtol to 1, as the function bench does
-since note 16, and reads the word back at tt.
+since note 16, and reads the word back at tt, with steps of up to 2 ns and
+then of up to 10 ns.
 
 27. The logic bench's co-simulation left unconnected
 ====================================================

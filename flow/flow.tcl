@@ -106,6 +106,14 @@ report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 puts \"setup_slack = \[format %.4f \[worst_slack -max\]\]\"
 puts \"hold_slack = \[format %.4f \[worst_slack -min\]\]\"
+foreach {name from to} {sdi_setup SDI {} sdi_hold SDI {} le_setup LE {} le_hold LE {} sdo_setup {} SDO sdo_hold {} SDO} {
+    set delay \[expr {\[string match *setup \$name\] ? \"max\" : \"min\"}\]
+    set ends {}
+    if {\$from ne {}} { lappend ends -from \[get_ports \$from\] }
+    if {\$to ne {}} { lappend ends -to \[get_ports \$to\] }
+    set path \[lindex \[find_timing_paths {*}\$ends -path_delay \$delay\] 0\]
+    puts \"\${name}_slack = \[format %.4f \[get_property \$path slack\]\]\"
+}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts \"slew_violations = \[sta::max_slew_violation_count\]\"
 puts \"capacitance_violations = \[sta::max_capacitance_violation_count\]\"
@@ -116,7 +124,8 @@ exit
         fail "OpenSTA failed at $corner, see $log"
     }
     set text [fileutil::cat $log]
-    foreach key {setup_slack hold_slack slew_violations capacitance_violations} {
+    foreach key {setup_slack hold_slack slew_violations capacitance_violations
+                 sdi_setup_slack sdi_hold_slack le_setup_slack le_hold_slack sdo_setup_slack sdo_hold_slack} {
         if {![regexp -line "^$key = (\[-+0-9.eE\]+)\\s*\$" $text -> value]} {
             fail "OpenSTA printed no $key at $corner, see $log"
         }
@@ -153,6 +162,13 @@ foreach {corner lib} $corners {
     puts "hold_${corner}_ns = $sta($corner,hold_slack)"
     puts "slack_${corner}_ns = [expr {min($sta($corner,setup_slack), $sta($corner,hold_slack))}]"
     puts "electrical_${corner} = [expr {$sta($corner,slew_violations) + $sta($corner,capacitance_violations)}]"
+}
+# The pins' own slacks under the SDC's input and output delays, for the
+# datasheet's timing table
+foreach {corner lib} $corners {
+    foreach key {sdi_setup sdi_hold le_setup le_hold sdo_setup sdo_hold} {
+        puts "${key}_${corner}_ns = $sta($corner,${key}_slack)"
+    }
 }
 set cells [regexp -all -line {^X} $cdl]
 puts "cells = $cells"

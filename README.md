@@ -159,13 +159,22 @@ power up in an unknown state, and the output can sit 3% off.
 | 5:1 | TRIM[4:0] | 10000 | divider tap, 32 codes of about 0.19%; 16 is the untrimmed ratio of 2, 0 the lowest output |
 | 0 | RANGE | 0 | 0: 100 uA to 10 mA; 1: 200 uA to 20 mA, with the second pass segment joined |
 
+The stock flow closes SCK at 10 MHz at the kit's slow and fast Liberty
+corners with a 5% derate: the worst slack is 0.90 ns at slow and 0.21 ns
+at fast (hold, inside the register), and at the pins SDI needs at most
+1.15 ns of setup and 0.12 ns of hold, LE 2.10 ns of setup and none of hold,
+while SDO changes 0.83 to 2.64 ns after the falling edge (flow bench of the
+CI run below; the datasheet's register timing gives each corner).
+
 ## 3. Blocks
 
 The five analog leaves are xschem schematics and form `yelcap_core`
 (`spice/yelcap_core.spice`, hand-written). The register is SystemVerilog,
-synthesised by Yosys onto the kit's sky130_fd_sc_hd cells and written as SPICE
-over the kit's cell netlists by `flow/netlist.tcl`. Every analog leaf but the
-bias generator is also drawn.
+placed and routed on the kit's sky130_fd_sc_hd cells by the kit's stock
+OpenROAD flow (`make flow`, flow/flow.tcl with flow/config.mk and
+flow/yelcap_ctrl.sdc), whose routed netlist (OpenROAD's write_cdl over the
+kit's CDL masters) is the register's schematic and whose GDS is its layout.
+Every analog leaf but the bias generator is also drawn.
 
 The divider takes its top from VSENSE, a line of its own that lands on the
 VOUT pin, so the loop holds the pin and the output straps lie inside it. The
@@ -181,7 +190,7 @@ allowance between the core's VOUT and the pin, where VSENSE joins.
 | yelcap_pass | VIN VG VOUT VSS | pfet_01v8 pass device, 720 um at L = 0.18 um in 72 fingers, Cc (cap_mim_m3_1) and Rz (res_high_po) |
 | yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate and held off by a weak pull-up; its gate moves between VIN and VG over about 0.5 us |
 | yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; its VOUT is the core's VSENSE; written by `xschem/yelcap_div.tcl` |
-| yelcap_ctrl | VIN VSS RST_N SCK SDI LE SDO TRIM0 to TRIM4 RANGE | `rtl/yelcap_ctrl.sv`, 26 cells (13 flip-flops) |
+| yelcap_ctrl | LE RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN) | `rtl/yelcap_ctrl.sv`, 57 cells in its routed netlist: 13 flip-flops, 12 multiplexers, 10 port buffers, 3 clock buffers, 3 other gates and 16 taps |
 
 The second pass segment is its own leaf, beside yelcap_pass, so that the
 first pass cell's layout, LVS and extraction stand as they were.
@@ -207,8 +216,19 @@ the area is the figure that the LVS check of the CI run above reports
 | yelcap_div | 275.33 x 98.97 um | 27,248 um2 | fine string of 32 units end to end with a dummy at each end, the tap tree in one row in its own order under it, so that every node of the tree is local; the coarse string in one row as U L L U, section, U L L U with a dummy at each end, then the standing load; the complements of the trim bits; the 0.66 pF MIM beside the spines |
 
 yelcap_bias is not drawn yet and is simulated from its schematic with
-estimated wire loads; the register is not placed and routed yet. Both stand
-in `signoff/pending`.
+estimated wire loads; it stands in `signoff/pending`.
+
+The register's layout comes from the kit's stock OpenROAD flow at
+$FLOW_HOME (sky130hd): `make flow` runs flow/flow.tcl, which places and
+routes rtl/yelcap_ctrl.sv at 30% utilisation with its pins on met2 at the
+top and bottom edges, streams the GDS with the kit's own cell GDS, and times
+the routed netlist in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners, each alone with a 5% derate, SCK at
+10 MHz. layout/yelcap_ctrl.tcl then writes the flow's GDS again from Magic
+with the pin stubs drawn in metal (build/gds/yelcap_ctrl.gds). The register
+is 43.5 um square (1,892 um2); signoff/yelcap_ctrl.toml signs it off
+alone (DRC, LVS, extraction, and a word at transistor level), and the
+whole-IP function bench simulates it extracted.
 
 The segment's and divider's own configurations add one row each on the
 block alone: the switch and segment gate's time constant with the segment
@@ -225,6 +245,8 @@ slow_hot, code 16).
 
 ![yelcap_div layout](doc/yelcap_div_layout.png)
 
+![yelcap_ctrl layout](doc/yelcap_ctrl_layout.png)
+
 The plots are made by `make plots`, which runs each script under a virtual X
 server (Debian's xvfb) so that Magic's `plot pnm` has its colours, and turns
 the PNM into PNG with Debian's netpbm.
@@ -239,25 +261,30 @@ application notes.
 The Verilog-A model is [model/yelcap.va](model/yelcap.va), compiled by
 OpenVAF (`make model`, build/model/yelcap.osdi), with
 [model/yelcap_cells.spice](model/yelcap_cells.spice) wrapping it under the
-cells' names. It covers the standard range at code 16; its trim and range
-inputs are not built yet. The model bench (benches/model.tcl) fits it at
-each corner from block benches of the extracted EA and pass cell and runs it
-beside the transistors. The pole calculator is
+cells' names. Its TRIM0 to TRIM4 and RANGE inputs are VIN-level voltages,
+decoded with smooth functions: TRIM sets the divider's ratio on a straight
+line fitted to the drawn divider's 32 taps, and RANGE joins the second
+segment through the switch's time constant. The model bench
+(benches/model.tcl) fits it at each corner from block benches of the
+extracted EA, pass cell, segment and divider and runs it beside the
+transistors. The logic bench (benches/logic.tcl) runs the register's RTL in
+Icarus inside ngspice (d_cosim) around the model fitted at tt. The pole calculator is
 [calc/poles.tcl](calc/poles.tcl).
 
 ## 5. Use
 
-`make sim` netlists the schematics, draws the layouts, compiles the model,
-synthesises the register into build/ and runs every bench at the typical
-corner, printing the table (about 5 minutes on 8 cores, most of it the
-whole-IP function bench). `make layout` runs the Magic scripts, `make
-model` compiles the model and `make ctrl` builds the register's SPICE
-netlist. `make test` runs `make check` (the known-answer tests of the bench
-measurements, the trim bench, the strap resistance, the pole calculator and
-the register's netlister, and the register's RTL bench in Icarus) beside the
-builds of the netlists, the layouts, the model and the register, then runs
-`signoff run` whole on each configuration in signoff/, and prints the open
-items.
+`make sim` netlists the schematics, draws the layouts, runs the register
+through the stock flow, compiles the model into build/ and runs every
+analog bench at the typical corner, printing the table (about 5 minutes on
+8 cores, most of it the whole-IP function bench). `make layout` runs the
+Magic scripts (the register's after `make flow`), `make flow` runs the
+register through the stock OpenROAD flow and `make model` compiles the
+model. `make test` runs `make check` (the known-answer tests of the bench
+measurements, the trim bench, the strap resistance, the pole calculator,
+the register's reset test and its logic bench, and the register's RTL bench
+in Icarus) beside the builds of the netlists, the layouts, the register and
+the model, then runs `signoff run` whole on each configuration in signoff/,
+and prints the open items.
 
 ```
 make sim
@@ -273,10 +300,12 @@ margin and UGF from 10 uA to 20 mA); `make poles` runs the calculator at tt;
 gnuplot, installing Debian's gnuplot-nox when it is missing; `make plots`
 redraws the layout plots.
 
-The project needs these tools on the machine: ngspice, xschem, Magic, netgen,
-KLayout, OpenVAF, Yosys, Icarus Verilog, GNU make, tclsh with tcllib, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
-every row of the specification and the drawn cells. `signoff` ends with one
+The project needs these tools on the machine: ngspice (with its d_cosim
+bridge to Icarus), xschem, Magic, netgen, KLayout, OpenVAF, Yosys, OpenROAD
+and OpenSTA, the stock OpenROAD flow under `$FLOW_HOME`, Icarus Verilog, GNU
+make, tclsh with tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command that judges every row of the specification and the
+drawn cells. `signoff` ends with one
 verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -289,17 +318,18 @@ The sources are laid out as follows.
 | xschem/ | leaf schematics, the divider's generator script and xschemrc |
 | spice/ | yelcap_core.spice and yelcap.spice, the levels above the leaves |
 | rtl/ | yelcap_ctrl.sv |
-| flow/ | the register's Yosys script and its SPICE netlister |
-| layout/ | Magic Tcl scripts of yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, their shared drawing and device-row procedures (draw.tcl), the pass array that both pass cells draw (pass_array.tcl), and the strap resistance procedures |
-| benches/ | one ngspice deck per bench, the block benches of the drawn cells, the shared rail, reference, control and strap models, the function bench's register waveforms with their generator (function_pins.tcl), the trim and model command benches with their deck runner |
-| signoff/ | yelcap.toml, the crossings and the drawn cells' configurations, the locked limits copy, pending |
+| flow/ | the register's stock OpenROAD flow: its configuration, SDC and the script that runs it and OpenSTA at both corners |
+| layout/ | Magic Tcl scripts of yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, their shared drawing and device-row procedures (draw.tcl), the pass array that both pass cells draw (pass_array.tcl), the strap resistance procedures, and yelcap_ctrl.tcl, which writes the flow's GDS again with its pin stubs |
+| benches/ | one ngspice deck per bench, the block benches of the drawn cells, the register's word deck (ctrl_word.sp), the shared rail, reference, control and strap models, the function bench's register waveforms with their generator (function_pins.tcl), the trim, model and logic command benches with their deck runner, the logic bench's two chained registers (logic_pair.sv), and the reset test (reset.tcl, reset_tb.sv) |
+| signoff/ | yelcap.toml, the crossings, the drawn cells' and the routed register's configurations, the locked limits copy, pending |
 | model/ | Verilog-A model, its cell wrapper, and the rejection and stability sweeps |
 | calc/poles.tcl | pole calculator |
 | tests/measures.tcl | known-answer tests of the bench measurements |
 | tests/trim.test | known-answer tests of the trim bench on stand-in cells |
 | tests/straps.test | known-answer tests of the strap resistance |
 | tests/poles.test | tests of the pole calculator on ideal Miller loops |
-| tests/netlist.test | tests of the register's SPICE netlister |
+| tests/reset.test | tests of the reset test on gate-level netlist cases |
+| tests/logic.test | tests of the logic bench on register cases, with fitted cards of tt |
 | tests/yelcap_ctrl_tb.sv | self-checking Icarus bench of the register's RTL |
 | tests/cases/ | stand-in cells and netlists with hand-calculated answers, one case a file |
 | tests/faults/ | planted faults, each a patch that says it is a deliberate test bug |

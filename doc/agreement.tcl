@@ -35,6 +35,13 @@ set columns {
     psrr_10k_transistors_db        "Rejection at 10 kHz, transistors" dB
     psrr_100k_db                   "Rejection at 100 kHz, model"    dB
     psrr_100k_transistors_db       "Rejection at 100 kHz, transistors" dB
+    high_undershoot_mv             "High-range undershoot, model"   mV
+    high_undershoot_transistors_mv "High-range undershoot, transistors" mV
+    high_undershoot_error_pct      "High-range undershoot error"    %
+    code_0_move_mv                 "Move to code 0, model"          mV
+    code_0_move_transistors_mv     "Move to code 0, transistors"    mV
+    code_31_move_mv                "Move to code 31, model"         mV
+    code_31_move_transistors_mv    "Move to code 31, transistors"   mV
 }
 
 foreach corner $corners {

@@ -504,10 +504,10 @@ otherwise.
 The trimmed divider, the second segment and the register, as landed with
 every row met and only the EA and first pass cell drawn, were read again as
 at a design review, with small decks on the kit and the README's two
-commands tried on a fresh clone. The findings R39 to R45 are answered
-below; R46 and R47 belong to the register's place and route. Figures come
-from the CI run named in the README, with the segment and divider drawn
-and extracted, unless a row says otherwise.
+commands tried on a fresh clone. The findings R39 to R47 are answered
+below, R46 and R47 with the register placed and routed by the kit's stock
+OpenROAD flow. Figures come from the CI run named in the README, with the
+segment and divider drawn and extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -592,3 +592,38 @@ and extracted, unless a row says otherwise.
        The README's two commands were run on a fresh clone with an empty
        HOME before this landing.
      - `make sim` and `make test` on a fresh clone
+   * - R46
+     - The function bench set 1 fF on every node (cshunt), the analog
+       core's included, to stand in for the register's missing junction
+       areas, and the register's latches were made to work by simulator
+       settings.
+     - minor
+     - The register's transistors now come from its routed layout: the
+       stock flow's GDS, written again with its pin stubs, is extracted by
+       the sign-off with the junctions of every cell and the wiring
+       capacitance, and matched by LVS against the flow's routed netlist
+       (yelcap_ctrl in signoff/yelcap.toml and signoff/yelcap_ctrl.toml).
+       cshunt is gone from the function bench, which keeps the tight
+       truncation error (trtol 1) of failure note 16 and bounds its steps
+       at 20 ns (failure note 28). At the five corners SDO reads every word
+       back right, the outputs sit at their levels after every latch, and
+       the output falls 2.97 to 3.00% at code 0 (2.9724% at slow_hot,
+       3.0016% at fast_cold). The crossings are not rerun
+       with the extracted register: `make crossings` is outside CI, and no
+       run of it is recorded here.
+     - rows function_readback, function_outputs, function_trim_fall,
+       function_high, function and function_typical at the five corners;
+       row word_wrong_bits of signoff/yelcap_ctrl.toml (the register alone,
+       extracted, at the five corners)
+   * - R47
+     - The register's SPICE was written by a netlister of the project's
+       own, while the flow's own step writes the routed netlist that the
+       plan wants simulated.
+     - minor
+     - flow/flow.tcl takes the stock flow's routed netlist (6_final.cdl,
+       OpenROAD's write_cdl over the kit's CDL masters), making only its
+       escaped names plain, as build/flow/yelcap_ctrl.spice, the register's
+       schematic for LVS and for every bench. The netlister, the project's
+       Yosys script and their tests are removed.
+     - project row flow_netlist (the flow bench's routed netlist equals
+       make's); LVS of yelcap_ctrl; the function rows

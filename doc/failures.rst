@@ -366,3 +366,33 @@ inputs and outputs unconnected ("mismatched XSPICE/co-simulator input
 counts: 5/0"), which made 645 checks fail. The compiled registers now sit in
 the deck's own folder and d_cosim is given their file name alone, and the
 bench fails when ngspice reports the mismatch.
+
+28. CI over its time budget again
+=================================
+
+With the register extracted from its routed layout, the whole-IP function
+bench took 668 to 869 s a corner with steps of up to 4 ns, in a CI run
+that a test of the same deck's step limit ran beside (run of commit
+1d26fa6, not kept). Run alone at tt, slow_cold, fast_cold and fast_hot
+with steps of up to 20 ns it took 329 to 385 s, read every word back right
+and moved the settled errors by at most 0.011 points, so the bench now
+bounds its steps at 20 ns, with trtol 1 kept. The same run's planted EA
+tail fault went uncaught: under it the model's output at slow_cold left its
+3% window at 10 mA, the loop deck printed no margin, and the model bench
+stopped before its undershoot figure. The model bench now notes such a loop
+and goes on, as it already did for the rejection deck, and the fault is
+caught (150.8 mV at slow_cold, 182.2 mV at slow_hot).
+
+The CI run of commit ac16e16, on a clean clone with nothing else running,
+then passed but took 43 min 31 s and 17,074 s of CPU time, over the 25
+minutes and 9,000 s that CI is to keep. The parts added with the routed
+register take about 800 s of it, from the run folders' file times: the
+register's own configuration (DRC, LVS and five word runs of 61 to 88 s),
+the logic bench and its fault (71 and 81 s), the flow bench (130 s) and the
+flow under make, and the reset and logic tests; the function bench took
+1,511 s in all. The rest is the benches of the earlier run of 18 min 40 s
+and 7,850 s. On this machine one regulation deck at tt (the same run.sp)
+took 8.6 s of CPU time alone during a lighter load, 13.5 s alone later and
+17.9 s beside the CI's runs, so its pace varied by up to twice within the
+session. The budget is unmet as measured here; the runs are kept as they
+are, and the next CI run on a quieter machine is to show whether it holds.

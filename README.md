@@ -36,23 +36,26 @@ specification's rows judge.
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
-by .ci/run on a clean clone of commit 878b234 on 2026-12-26, with the
-verdict SIGNOFF OPEN: every row is met except the register's logic bench,
-reset test and flow rows, which are not built yet and stand in
-`signoff/pending`. Every row simulates the extracted yelcap_ea, yelcap_pass,
-yelcap_segment and yelcap_div, with their wiring capacitance, together with
-the schematic bias generator, at the five locked corners, with 50
-fixed-seed mismatch samples at slow_cold where the row asks for them. The
-sign-off words every status "on the schematic" because the bias generator
-is not drawn. The whole-IP rows (the first two and the four that begin with
-"Whole IP") add the register at transistor level and load every word
-through it. Rows that begin with "High range" run with RANGE = 1 and the
-loads doubled; the others run in the standard range at code 16, as the
-register resets. "Where" gives the corner and, where the row sets them, the
-load and the trim code. The core's benches put the 0.5 Ohm strap allowance
-between the core and the VOUT pin, where the divider senses, so its drop
-lies inside the loop; the whole-IP bench puts it outside the IP's pin and
-so still carries it (0.42% at 10 mA).
+by .ci/run on a clean clone of commit ac16e16 on 2026-12-26, with the
+verdict SIGNOFF PASS: every row is met. Every analog row simulates the
+extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, with their
+wiring capacitance, together with the schematic bias generator, at the five
+locked corners, with 50 fixed-seed mismatch samples at slow_cold where the
+row asks for them. The sign-off words those statuses "on the schematic"
+because the bias generator is not drawn. The whole-IP rows (the first two
+and the four that begin with "Whole IP") add the register extracted from
+the stock OpenROAD flow's routed layout, with its cells' junctions and its
+wiring capacitance, and load every word through it. The register's own rows
+come from the flow bench (the kit's stock flow and OpenSTA at the slow and
+fast Liberty), the reset test (Icarus on the flow's gate-level netlist) and
+the logic bench (the RTL in Icarus around the model fitted at tt); these
+are run once, and their "Where" reads tt. Rows that begin with "High range"
+run with RANGE = 1 and the loads doubled; the others run in the standard
+range at code 16, as the register resets. "Where" gives the corner and,
+where the row sets them, the load and the trim code. The core's benches put
+the 0.5 Ohm strap allowance between the core and the VOUT pin, where the
+divider senses, so its drop lies inside the loop; the whole-IP bench puts
+it outside the IP's pin and so still carries it (0.42% at 10 mA).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -71,19 +74,26 @@ so still carries it (0.42% at 10 mA).
 | Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8286 | us | slow_cold iload=10m | met on the schematic |
 | Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
 | Bias current within 5% of final, from the zero-current state | at most 5 | 1.2687 | us | slow_hot | met on the schematic |
-| Model load-step undershoot against the extracted transistors | at most 20 | 10.95 | % | slow_cold | met on the schematic |
-| Register bench around the model, failed checks | at most 0 |  |  |  | not measured |
-| Register outputs unknown during or after reset | at most 0 |  |  |  | not measured |
-| Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 |  |  |  | not measured |
-| Register worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Register worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Model load-step undershoot against the extracted transistors | at most 20 | 15 | % | slow_cold | met on the schematic |
+| Register bench around the model, failed checks | at most 0 | 0 |  | tt | met on the schematic |
+| Register outputs unknown during or after reset | at most 0 | 0 |  | tt | met |
+| Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 | 0 |  | tt | met |
+| Register worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.8995 | ns | tt | met |
+| Register worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.2126 | ns | tt | met |
 | Pass gate above the EA output floor at 10 mA | at least 100 | 118.33 | mV | slow_cold | met on the schematic |
 | Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.04 | mV | fast_hot | met on the schematic |
-| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.87 | mV | slow_hot | met on the schematic |
-| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.583 | dB | fast_hot | met on the schematic |
+| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 93.22 | mV | slow_hot | met on the schematic |
+| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.8658 | dB | fast_cold | met on the schematic |
+| Model output's move from code 16 to code 0 at 1 mA, distance from the transistors' | at most 20 | 0.7232 | % | slow_cold | met on the schematic |
+| Model output's move from code 16 to code 31 at 1 mA, distance from the transistors' | at most 20 | 0.7265 | % | slow_cold | met on the schematic |
+| Model high-range undershoot, 0.2 to 20 mA with a 1 us edge, distance from the transistors' | at most 20 | 18.45 | % | fast_hot | met on the schematic |
 | Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 104.38 | mV | slow_cold sample 11 | met on the schematic |
 | Loop phase margin with no load and at 10 uA | at least 45 | 50.659 | deg | fast_hot iload=0 | met on the schematic |
 | Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 85.914 | deg | fast_cold code=0 iload=100u | met on the schematic |
+| Register's routed netlist and layout from the flow bench equal those that the other benches simulate | at least 1 | 1 |  | tt | met |
+| Register slew and capacitance violations at the slow corner | at most 0 | 0 |  | tt | met |
+| Register slew and capacitance violations at the fast corner | at most 0 | 0 |  | tt | met |
+| Register outputs known but off their reset or loaded value | at most 0 | 0 |  | tt | met |
 | Whole IP, output fall with TRIM = 0 loaded through the register | at least 2.8 | 2.9724 | % | slow_hot | met on the schematic |
 | Whole IP, bits read back wrong on SDO | at most 0 | 0 |  | tt | met on the schematic |
 | Whole IP, register outputs at the core's pins off their level after a latch | at most 0 | 0 |  | tt | met on the schematic |
@@ -110,7 +120,8 @@ so still carries it (0.42% at 10 mA).
 | High range, pass gate below the EA output ceiling at 200 uA | at least 100 | 141.37 | mV | fast_hot range=1 | met on the schematic |
 | High range, quiescent current with no load | at most 200 | 113.84 | uA | tt range=1 | met on the schematic |
 
-The same CI run signs off the drawn cells and the crossings:
+The same CI run signs off the drawn cells, the routed register and the
+crossings:
 
 | Configuration | Rows | Worst | Where | Verdict |
 |---|---|---|---|---|
@@ -118,18 +129,25 @@ The same CI run signs off the drawn cells and the crossings:
 | signoff/yelcap_pass.toml | DRC, LVS, extraction; gate-node capacitance at 10 mA with wiring, at most 3 pF; the Cc plate fault caught by LVS | 1.006 pF | fast_cold | SIGNOFF PASS |
 | signoff/yelcap_segment.toml | DRC, LVS, extraction; range switch and segment gate time constant, segment joined, at 100 uA and 10 mA, at most 1 ns | 0.344 ns | slow_hot, 100 uA | SIGNOFF PASS |
 | signoff/yelcap_div.toml | DRC, LVS, extraction; VFB pole of the divider and tap tree into the EA's 0.16 pF at codes 0, 16 and 31, at least 19 MHz | 89.2 MHz | slow_hot, code 16 | SIGNOFF PASS |
+| signoff/yelcap_ctrl.toml | DRC, LVS, extraction of the flow's layout (1,892 um2, 470 fF of wiring); the register alone, extracted, loading a word, latching it and reading it back on SDO, bits wrong, at most 0 | 0 | all five corners | SIGNOFF PASS |
 | signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
 
-The same run caught both planted circuit faults: the start-up injector cut
-from VBP (row bias_startup, no start at any corner) and the EA tail strapped
-on 4 of its 16 fingers, which takes the model's own undershoot to 173.7 mV
-at slow_hot (row model_own_undershoot). It took 18 min 40 s on 8 cores,
-with 7,850 s of CPU time in its tools. Its slowest bench was the whole-IP
-function bench, 406 s at its slowest corner (from its run folders' file
-times, with the other benches running beside it). The transient benches
-and the loop with no load at the crossings (`make crossings`, outside CI)
-and their figures are in doc/crossings.rst. What is not built yet, and
-every row not yet met, stands in `signoff/pending`, which CI prints.
+The same run caught the three planted faults of yelcap.toml: the start-up
+injector cut from VBP (row bias_startup, no start at any corner), the EA
+tail strapped on 4 of its 16 fingers, which takes the model's own
+undershoot to 150.8 mV at slow_cold and 182.2 mV at slow_hot (row
+model_own_undershoot), and the register's shadow loading on every SCK edge,
+for which the logic bench counts 241 failed checks of 1,787 (row
+logic_bench). It took 43 min 31 s on 8 cores, with 17,074 s of CPU time in
+its tools, over the 25 minutes and 9,000 s that CI is to keep: see failure
+note 28, which gives the same decks' times on this machine against those of
+the earlier run of 18 min 40 s. Its slowest bench was the whole-IP function
+bench, 356 s at fast_cold (from its run folders' file times, with the other
+benches running beside it). The transient benches and the loop with no load
+at the crossings (`make crossings`, outside CI) and their figures are in
+doc/crossings.rst; they were last run with the register as its synthesised
+netlist. What is not built yet, and every row not yet met, stands in
+`signoff/pending`, which CI prints.
 
 ## 2. Pins and register
 

@@ -216,6 +216,76 @@ level). The whole-IP bench puts the strap allowance outside the IP's pin,
 so its settled error carries the 0.42% strap drop at 10 mA, and the worst
 is 0.659%.
 
+The table above has the register as the gate-level netlist of its
+synthesis on the kit's cell netlists, with 1 fF on every node. With the
+register extracted from the stock flow's routed layout and no added
+capacitance, the function bench alone was run again at the eight crossings
+on commit dc4e9fa (``signoff sim build/crossings/transient.toml function``
+with the crossings of `make crossings`, ``-j 8``, the first of that
+target's runs), on the same cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Function, settled error (%)
+     - High range at 20 mA (%)
+     - Fall at code 0 (%)
+     - SDO bits wrong
+     - Outputs off their level
+   * - ss_high_cold
+     - 0.542
+     - 0.959
+     - 3.00
+     - 0
+     - 0
+   * - ss_high_hot
+     - 0.550
+     - 0.967
+     - 2.97
+     - 0
+     - 0
+   * - ff_low_cold
+     - 0.563
+     - 0.980
+     - 3.00
+     - 0
+     - 0
+   * - ff_low_hot
+     - 0.659
+     - 1.076
+     - 2.97
+     - 0
+     - 0
+   * - sf_low_hot
+     - 0.561
+     - 0.978
+     - 2.97
+     - 0
+     - 0
+   * - fs_high_cold
+     - 0.549
+     - 0.966
+     - 3.00
+     - 0
+     - 0
+   * - ss_low_hot_rc_low
+     - 0.554
+     - 0.971
+     - 2.99
+     - 0
+     - 0
+   * - ff_high_cold_rc_high
+     - 0.553
+     - 0.970
+     - 2.99
+     - 0
+     - 0
+
+Every word reads back right and every output sits at its level at the
+eight crossings, and the figures agree with the earlier run's to within
+0.001 points of error.
+
 4. Loop with no load, outside CI
 ================================
 

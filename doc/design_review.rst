@@ -608,9 +608,10 @@ segment and divider drawn and extracted, unless a row says otherwise.
        at 20 ns (failure note 28). At the five corners SDO reads every word
        back right, the outputs sit at their levels after every latch, and
        the output falls 2.97 to 3.00% at code 0 (2.9724% at slow_hot,
-       3.0016% at fast_cold). The crossings are not rerun
-       with the extracted register: `make crossings` is outside CI, and no
-       run of it is recorded here.
+       3.0016% at fast_cold). The function bench at the eight crossings
+       of `make crossings` (outside CI, run on commit dc4e9fa) also reads
+       every word back right with the extracted register, with settled
+       errors of 0.542 to 0.659% (doc/crossings.rst).
      - rows function_readback, function_outputs, function_trim_fall,
        function_high, function and function_typical at the five corners;
        row word_wrong_bits of signoff/yelcap_ctrl.toml (the register alone,

@@ -145,8 +145,9 @@ the earlier run of 18 min 40 s. Its slowest bench was the whole-IP function
 bench, 356 s at fast_cold (from its run folders' file times, with the other
 benches running beside it). The transient benches and the loop with no load
 at the crossings (`make crossings`, outside CI) and their figures are in
-doc/crossings.rst; they were last run with the register as its synthesised
-netlist. What is not built yet, and every row not yet met, stands in
+doc/crossings.rst; the function bench was run there again with the
+register extracted from its routed layout, and reads every word back right
+at the eight crossings. What is not built yet, and every row not yet met, stands in
 `signoff/pending`, which CI prints.
 
 ## 2. Pins and register

@@ -373,7 +373,7 @@ bench fails when ngspice reports the mismatch.
 With the register extracted from its routed layout, the whole-IP function
 bench took 668 to 869 s a corner with steps of up to 4 ns, in a CI run
 that a test of the same deck's step limit ran beside (run of commit
-1d26fa6, not kept). Run alone at tt, slow_cold, fast_cold and fast_hot
+6d7aa69, not kept). Run alone at tt, slow_cold, fast_cold and fast_hot
 with steps of up to 20 ns it took 329 to 385 s, read every word back right
 and moved the settled errors by at most 0.011 points, so the bench now
 bounds its steps at 20 ns, with trtol 1 kept. The same run's planted EA

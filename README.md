@@ -294,8 +294,9 @@ Icarus inside ngspice (d_cosim) around the model fitted at tt. The pole calculat
 
 `make sim` netlists the schematics, draws the layouts, runs the register
 through the stock flow, compiles the model into build/ and runs every
-analog bench at the typical corner, printing the table (about 5 minutes on
-8 cores, most of it the whole-IP function bench). `make layout` runs the
+analog bench at the typical corner, printing the table (7 min 7 s on 8
+cores from a fresh clone of commit cbec029 with an empty HOME, most of it
+the builds and the whole-IP function bench). `make layout` runs the
 Magic scripts (the register's after `make flow`), `make flow` runs the
 register through the stock OpenROAD flow and `make model` compiles the
 model. `make test` runs `make check` (the known-answer tests of the bench

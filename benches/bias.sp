@@ -36,7 +36,7 @@ Rload2  vout_ramp 0 12k
 op
 set ns_design = $&v(xbias.ns)
 
-tran 2n 20u uic
+tran 2n 20u 0 20n uic
 
 meas tran ns_held avg v(xbias.ns) from=18u to=20u
 meas tran ns_ramp avg v(xramp.xcore.xbias.ns) from=18u to=20u

@@ -23,8 +23,8 @@ Xdec  vout 0 core_decap
 Iload vout 0 {10m * (1 + range)}
 
 .control
-* 2 mV steps; both measures interpolate between points
-dc vsupply 1.9 1.0 -2m
+* 5 mV steps; both measures interpolate between points
+dc vsupply 1.9 1.0 -5m
 
 * Dropout is the pin voltage less the output where the output has fallen
 * 2% below its value at 1.8 V.

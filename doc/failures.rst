@@ -394,5 +394,13 @@ flow under make, and the reset and logic tests; the function bench took
 and 7,850 s. On this machine one regulation deck at tt (the same run.sp)
 took 8.6 s of CPU time alone during a lighter load, 13.5 s alone later and
 17.9 s beside the CI's runs, so its pace varied by up to twice within the
-session. The budget is unmet as measured here; the runs are kept as they
-are, and the next CI run on a quieter machine is to show whether it holds.
+session. Two benches still took far more than their figures need. The bias
+bench's print step of 2 ns had bounded every time step of its 20 us
+transient, as note 21 found for other benches: bounded at 20 ns instead, it
+took 10 to 13 s a corner in place of 79 to 95 s (`signoff sim`, five
+corners), with the start-up times moved by at most 0.012 us (0.933 to
+0.921 us at fast_hot). The dropout bench swept VIN in 451 steps of 2 mV;
+in steps of 5 mV it took 70 to 77 s at slow_hot in place of about 250 s,
+and read 160.27 and 168.41 mV in place of 160.26 and 168.37 mV. The
+measure cases of both benches pass unchanged. The budget is unmet as
+measured above; the next CI run is to show how far these two take it.

@@ -392,9 +392,9 @@ the logic bench and its fault (71 and 81 s), the flow bench (130 s) and the
 flow under make, and the reset and logic tests; the function bench took
 1,511 s in all. The rest is the benches of the earlier run of 18 min 40 s
 and 7,850 s. On this machine one regulation deck at tt (the same run.sp)
-took 8.6 s of CPU time alone during a lighter load, 13.5 s alone later and
-17.9 s beside the CI's runs, so its pace varied by up to twice within the
-session. Two benches still took far more than their figures need. The bias
+took 8.6 s of CPU time at one time, beside the last configurations of
+another CI run, 17.9 s beside a full CI run and 13.5 s alone later, so the
+machine's pace varied by up to twice within the session. Two benches still took far more than their figures need. The bias
 bench's print step of 2 ns had bounded every time step of its 20 us
 transient, as note 21 found for other benches: bounded at 20 ns instead, it
 took 10 to 13 s a corner in place of 79 to 95 s (`signoff sim`, five
@@ -403,4 +403,8 @@ corners), with the start-up times moved by at most 0.012 us (0.933 to
 in steps of 5 mV it took 70 to 77 s at slow_hot in place of about 250 s,
 and read 160.27 and 168.41 mV in place of 160.26 and 168.37 mV. The
 measure cases of both benches pass unchanged. The budget is unmet as
-measured above; the next CI run is to show how far these two take it.
+measured above. The CI run of commit 36e70c8, with both, passed in
+38 min 51 s with 14,830 s of CPU time (the bias bench 69 s and the dropout
+bench 231 s in all, from 442 and 501 s), still over the budget; the same
+regulation deck at tt then took 11.7 s of CPU time alone. The budget stays
+unmet as measured on this machine.

@@ -36,7 +36,7 @@ specification's rows judge.
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
-by .ci/run on a clean clone of commit ac16e16 on 2026-12-26, with the
+by .ci/run on a clean clone of commit 36e70c8 on 2026-12-26, with the
 verdict SIGNOFF PASS: every row is met. Every analog row simulates the
 extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, with their
 wiring capacitance, together with the schematic bias generator, at the five
@@ -63,7 +63,7 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Whole regulator, ramp then load steps, settled error, every corner | at most 3 | 0.63768 | % | fast_hot | met on the schematic |
 | Output error before trim, 100 uA to 10 mA | at most 3 | 0.22139 | % | fast_hot | met on the schematic |
 | Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 1.237 | % | slow_cold sample 16 | met on the schematic |
-| Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 160.26 | mV | slow_hot | met on the schematic |
+| Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 160.27 | mV | slow_hot | met on the schematic |
 | Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.045 | deg | fast_hot iload=100u | met on the schematic |
 | Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 89.001 | deg | slow_cold iload=100u sample 22 | met on the schematic |
 | Loop phase margin at 10 mA (stretch) | at least 55 | 104.79 | deg | slow_cold iload=10m | met on the schematic (stretch) |
@@ -73,7 +73,7 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.959 | dB | slow_cold | met on the schematic (stretch) |
 | Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8286 | us | slow_cold iload=10m | met on the schematic |
 | Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
-| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2687 | us | slow_hot | met on the schematic |
+| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2694 | us | slow_hot | met on the schematic |
 | Model load-step undershoot against the extracted transistors | at most 20 | 15 | % | slow_cold | met on the schematic |
 | Register bench around the model, failed checks | at most 0 | 0 |  | tt | met on the schematic |
 | Register outputs unknown during or after reset | at most 0 | 0 |  | tt | met |
@@ -108,7 +108,7 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Output back within 3% after a range change at 10 mA | at most 20 | 0.49658 | us | slow_cold | met on the schematic |
 | High range, output error before trim, 200 uA to 20 mA | at most 3 | 0.22178 | % | fast_hot range=1 | met on the schematic |
 | High range, output error before trim, mismatch | at most 3 | 1.2394 | % | slow_cold range=1 sample 16 | met on the schematic |
-| High range, dropout at 20 mA | at most 300 | 168.37 | mV | slow_hot range=1 | met on the schematic |
+| High range, dropout at 20 mA | at most 300 | 168.41 | mV | slow_hot range=1 | met on the schematic |
 | High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 81.964 | deg | fast_hot iload=200u range=1 | met on the schematic |
 | High range, loop phase margin at 200 uA, mismatch | at least 45 | 94.118 | deg | slow_cold iload=200u range=1 sample 22 | met on the schematic |
 | High range, loop phase margin with no load and at 10 uA | at least 45 | 48.691 | deg | fast_hot iload=0 range=1 | met on the schematic |
@@ -138,12 +138,12 @@ tail strapped on 4 of its 16 fingers, which takes the model's own
 undershoot to 150.8 mV at slow_cold and 182.2 mV at slow_hot (row
 model_own_undershoot), and the register's shadow loading on every SCK edge,
 for which the logic bench counts 241 failed checks of 1,787 (row
-logic_bench). It took 43 min 31 s on 8 cores, with 17,074 s of CPU time in
-its tools, over the 25 minutes and 9,000 s that CI is to keep: see failure
-note 28, which gives the same decks' times on this machine against those of
-the earlier run of 18 min 40 s. Its slowest bench was the whole-IP function
-bench, 356 s at fast_cold (from its run folders' file times, with the other
-benches running beside it). The transient benches and the loop with no load
+logic_bench). It took 38 min 51 s on 8 cores, with 14,830 s of CPU time
+in its tools, over the 25 minutes and 9,000 s that CI is to keep: see
+failure note 28, which gives the same decks' times on this machine against
+those of the earlier run of 18 min 40 s. Its slowest bench was the
+whole-IP function bench, 356 s at fast_cold (from its run folders' file
+times, with the other benches running beside it). The transient benches and the loop with no load
 at the crossings (`make crossings`, outside CI) and their figures are in
 doc/crossings.rst; the function bench was run there again with the
 register extracted from its routed layout, and reads every word back right

@@ -74,7 +74,8 @@ schematic bias generator.
 CI runs the regulation, loop, nulling and bias benches at the eight crossings
 with the specification's limits (`signoff run signoff/yelcap_crossings.toml`).
 The figures below come from its run by .ci/run on a clean clone of commit
-878b234 on 2026-12-26, which ended in SIGNOFF PASS in 102 s. The cells are
+36e70c8 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
+133 s (the run of 878b234 gave the same figures in 102 s). The cells are
 the extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the
 schematic bias generator, and the divider senses the output at the pin,
 behind the 0.5 Ohm strap allowance.

@@ -143,11 +143,12 @@ in its tools, over the 25 minutes and 9,000 s that CI is to keep: see
 failure note 28, which gives the same decks' times on this machine against
 those of the earlier run of 18 min 40 s. Its slowest bench was the
 whole-IP function bench, 356 s at fast_cold (from its run folders' file
-times, with the other benches running beside it). The transient benches and the loop with no load
-at the crossings (`make crossings`, outside CI) and their figures are in
-doc/crossings.rst; the function bench was run there again with the
-register extracted from its routed layout, and reads every word back right
-at the eight crossings. What is not built yet, and every row not yet met, stands in
+times, with the other benches running beside it). The transient benches
+and the loop with no load at the crossings (`make crossings`, outside CI)
+and their figures are in doc/crossings.rst; the function bench was run
+there again with the register extracted from its routed layout, and reads
+every word back right at the eight crossings. What is not built yet, and
+every row not yet met, stands in
 `signoff/pending`, which CI prints.
 
 ## 2. Pins and register

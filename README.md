@@ -148,8 +148,7 @@ and the loop with no load at the crossings (`make crossings`, outside CI)
 and their figures are in doc/crossings.rst; the function bench was run
 there again with the register extracted from its routed layout, and reads
 every word back right at the eight crossings. What is not built yet, and
-every row not yet met, stands in
-`signoff/pending`, which CI prints.
+every row not yet met, stands in `signoff/pending`, which CI prints.
 
 ## 2. Pins and register
 

@@ -41,14 +41,15 @@ Vload  load_end 0 pwl(0 0 69u 0 70u 1.08)
 Istep  vout 0 pwl(0 0 35u 0 36u 19m 48u 19m 49u 0 56u 0 57u 9m 69u 9m 70u 0)
 
 .control
-* Steps of up to 20 ns between edges, with the truncation error held
+* Steps of up to 50 ns between edges, with the truncation error held
 * tight (trtol 1) so that the steps shorten where the register switches
 * and the output moves. At the default trtol a latch was missed at ff,
 * 1.62 V, -40 C. With the register extracted, steps of up to 4 ns gave the
 * same words and figures within 0.011 points of error (tt, slow_cold,
-* fast_cold, fast_hot) in twice the time.
+* fast_cold, fast_hot) in twice the time of 20 ns, and 20 ns the same
+* words and figures within 1e-6 points of 50 ns (tt, fast_cold).
 option trtol=1
-tran 2n 82u 0 20n
+tran 2n 82u 0 50n
 
 * Worst error of the settled windows at code 16 in the standard range:
 * after reset, then at 1 mA, 10 mA and 100 uA once the nominal word is

@@ -10,9 +10,8 @@ Yelcap loop bench
 .param range=0
 .csparam nominal_out={1.2 * (1 + 0.0019 * (code - 16))}
 
-* The kit's mismatch switch, set in the mismatch samples. They skip the
-* gm1 fixture, which draws a sample of its own and judges nothing.
-.csparam mismatch_run={MC_MM_SWITCH}
+* The EA's transconductance is the model bench's, which fits gm1 on the EA
+* alone at each corner; the loop carries no fixture of its own.
 
 * Supply and reference
 Vsupply vsrc 0 {vdd}
@@ -38,17 +37,6 @@ Iprobe_vg 0 vg_amp dc 0 ac 0
 Xdec  vout 0 core_decap
 Iload vout 0 {iload}
 
-* EA transconductance fixture on nodes of its own, so that the loop sees
-* the IP alone. Its supply, reference, VOUT and VG are held at the loop's
-* operating point.
-Vin_gm   vin_gm 0 dc {vdd}
-Xref_gm  vref_gm 0 ref_source
-Xbias_gm vin_gm 0 vbp_gm vbn_gm yelcap_bias
-Xea_gm   vin_gm 0 vbp_gm vbn_gm vref_gm vfb_gm vout_gm vg_gm yelcap_ea
-Vfb_gm   vfb_gm 0 dc 0.6 ac 0
-Vout_gm  vout_gm 0 dc 1.2
-Vg_gm    vg_gm 0 dc 1.0
-
 .control
 op
 * The output must sit within 3% of the code's nominal value, 1.2 V moved
@@ -57,10 +45,6 @@ if abs(v(vout) - nominal_out) > 0.036
   echo "the output is outside 3% of its nominal value at this code"
   quit
 end
-set vfb_op = $&v(vfb)
-set vg_op = $&v(vg)
-set vout_op = $&v(vout)
-set vin_op = $&v(vin)
 
 * Voltage, then current injection at VFB. The sources are altered in
 * place: a reset would rebuild the whole netlist for each analysis.
@@ -121,19 +105,6 @@ else
   let pm_deg = pm_vg_deg
 end
 print pm_deg
-
-* EA transconductance at 10 kHz, loop probes off
-if mismatch_run = 0
-  alter iprobe_vg ac = 0
-  alter vin_gm dc = $vin_op
-  alter vout_gm dc = $vout_op
-  alter vfb_gm dc = $vfb_op
-  alter vg_gm dc = $vg_op
-  alter vfb_gm ac = 1
-  ac lin 1 10k 10k
-  let gm1_us = mag(i(vg_gm)) * 1e6
-  print gm1_us
-end
 .endc
 
 .end

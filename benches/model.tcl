@@ -171,15 +171,21 @@ print isnk
 set isrc [positive [need $ea_step isrc ea_step] isrc]
 set isnk [positive [need $ea_step isnk ea_step] isnk]
 
-# Output swing: the VG where the full pull-down or pull-up current halves
+# Output swing: the VG where the full pull-down or pull-up current halves.
+# The floor lies below the loop's VG and the roof above it, so each sweep
+# covers its own side, on the same 5 mV grid from 0 V.
+set vg_split [expr {0.005 * floor($vg_op(1m) / 0.005)}]
 set ea_swing [simulate ea_swing transistors "$ea_fixture
 .control
+* With its output railed the fixture's points mostly converge by plain
+* Newton, so each keeps its first try (the configuration skips it)
+option noopiter=0
 alter vfb dc = $down
-dc vg 0 $vin_op(1m) 0.005
+dc vg 0 $vg_split 0.005
 let sink = -i(vg)
 meas dc vfloor when sink=[expr {$isnk / 2}] cross=1
 alter vfb dc = $up
-dc vg 0 $vin_op(1m) 0.005
+dc vg $vg_split $vin_op(1m) 0.005
 let source = i(vg)
 meas dc vtop when source=[expr {$isrc / 2}] cross=last
 let vroof = $vin_op(1m) - vtop
@@ -223,10 +229,10 @@ set cb [positive [expr {abs($charge) / $fall}] cb]
 # current, which also passes the folding pole. The response to the step is
 # a sum of three exponentials, one for each time constant.
 set tauf [expr {1.0 / (2 * $pi * $ffold)}]
-proc boost_response {t gmb tauh taul} {
+proc boost_terms {gmb tauh taul} {
     global fall tauf
     set poles [list [expr {1.0 / $tauh}] [expr {1.0 / $taul}] [expr {1.0 / $tauf}]]
-    set sum 0.0
+    set terms {}
     foreach pk $poles {
         set product 1.0
         foreach pj $poles {
@@ -234,9 +240,9 @@ proc boost_response {t gmb tauh taul} {
                 set product [expr {$product * ($pj - $pk)}]
             }
         }
-        set sum [expr {$sum + exp(-$pk * $t) / $product}]
+        lappend terms $pk $product
     }
-    expr {-$gmb * $fall / ($taul * $tauf) * $sum}
+    list $terms [expr {-$gmb * $fall / ($taul * $tauf)}]
 }
 proc boost_error {gmb_us tauh_ns taul_ns} {
     global samples tauf
@@ -246,10 +252,17 @@ proc boost_error {gmb_us tauh_ns taul_ns} {
         || abs($taul - $tauf) < 1e-12 || abs($tauh - $tauf) < 1e-12 || abs($tauh - $taul) < 1e-12} {
         return 1e30
     }
+    # Each pole's weight depends on the parameters alone, so it is worked
+    # out once for all the samples
+    lassign [boost_terms [expr {$gmb_us * 1e-6}] $tauh $taul] terms scale
     set sum 0.0
     foreach sample $samples {
         lassign $sample t i
-        set sum [expr {$sum + pow($i - [boost_response $t [expr {$gmb_us * 1e-6}] $tauh $taul], 2)}]
+        set response 0.0
+        foreach {pk product} $terms {
+            set response [expr {$response + exp(-$pk * $t) / $product}]
+        }
+        set sum [expr {$sum + pow($i - $scale * $response, 2)}]
     }
     return [expr {$sum * 1e12}]
 }
@@ -329,6 +342,8 @@ set compensation_residual [expr {sqrt([dict get $fit y] / [llength $branch])}]
 set vsd [expr {$vin_pass - $vout_op(1m)}]
 set pass [simulate pass_dc transistors "[replace_once $pass_fixture "dc $vin_pass ac {ag}" "dc 0"]
 .control
+* The pass device alone converges by plain Newton at each point
+option noopiter=0
 dc vg 0 $vin_pass 0.002
 let id = -i(vin)
 wrdata pass_dc.dat id

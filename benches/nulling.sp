@@ -20,6 +20,10 @@ Xseg    vin vg vout 0 range yelcap_segment
 Xcontrols vin 0 trim0 trim1 trim2 trim3 trim4 range core_controls range={range}
 
 .control
+* The pass cell alone converges by plain Newton at each point, so each
+* keeps its first try where a configuration skips it
+option noopiter=0
+
 * Gate voltage for the lightest load, and gm2 there
 dc vgate 0.1 1.0 1m
 let pass_current = i(vout)

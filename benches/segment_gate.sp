@@ -16,6 +16,10 @@ Rrange  vin range 10k
 Xseg    vin vg vout 0 range yelcap_segment
 
 .control
+* The segment alone converges by plain Newton at each point, so each
+* keeps its first try where a configuration skips it
+option noopiter=0
+
 * Gate voltage for the segment's share of the load
 dc vgate 0.1 1.5 1m
 let segment_current = i(vout)

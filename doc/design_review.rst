@@ -49,7 +49,8 @@ where it says so.
      - serious
      - Pair of 100/1 a side in ten fingers with a 27 uA tail, gm1 of
        194 uS at tt.
-     - loop bench, which prints gm1_us beside the phase margin
+     - model bench, whose fitted cards give gm1 at each corner (194.75 uS
+       at tt), measured on the EA alone
    * - R3
      - From 100 uA the pass device is in weak inversion, and the first decade
        of a 1 us load step outruns the loop. The plan's equations gave 150 to
@@ -568,9 +569,12 @@ segment and divider drawn and extracted, unless a row says otherwise.
      - The loop bench's gm1 fixture hung on the loop's VIN, VREF and VOUT,
        adding its boost capacitor to VOUT and its input gate to VREF.
      - minor
-     - The fixture has its own supply, reference, VOUT, VFB and VG nodes,
-       with supply, VOUT, VFB and VG held at the loop's operating point. The
-       margins moved by less than 0.5 deg.
+     - The fixture got its own supply, reference, VOUT, VFB and VG nodes,
+       with supply, VOUT, VFB and VG held at the loop's operating point, and
+       the margins moved by less than 0.5 deg. It has since left the loop
+       bench, whose decks now hold the regulator alone; gm1 comes from the
+       model bench's fit on the EA alone (design failure notes, 'DC points
+       that plain Newton never closes').
      - rows phase_margin, phase_margin_light and the high range's margins
    * - R44
      - Three notes disagreed with the circuit: the range switch's timing,

@@ -408,3 +408,49 @@ measured above. The CI run of commit 36e70c8, with both, passed in
 bench 231 s in all, from 442 and 501 s), still over the budget; the same
 regulation deck at tt then took 11.7 s of CPU time alone. The budget stays
 unmet as measured on this machine.
+
+29. DC points that plain Newton never closes
+============================================
+
+Every operating point and every DC sweep point of the regulator fell back
+to ngspice's gmin stepping, in every bench and at every corner: the CI run
+of commit 36e70c8 logged about 11,500 of them, 21 for the 21 points of each
+regulation deck. A sweep of VFB in 1 uV steps on the error amplifier alone,
+biased by ideal sources, did the same, so a converged point is not a fixed
+point of plain Newton there. Raising the iteration limit to 1,000, the
+absolute tolerances (abstol 1e-4, vntol 0.2 V), gshunt to 1e-7 or gmin,
+turning off bypass or the body resistor network, or KLU, changed nothing;
+only reltol of 0.1 or more let it converge. The cause lies in the kit's
+models under the HSPICE mode that the kit's ngspice set-up asks for (the
+same deck without it converged, with other model bins and other figures):
+removing any one of the input pair, the tail, the folding sinks, the
+diode side's cascode or its mirror device, or holding PD, PB or F2 by a
+source, or an input pair of 0.5 um length, let it converge. It was not
+traced further; the design keeps its devices.
+
+Fix: the gmin stepping is cheapened, not avoided. The sign-off options skip
+the plain first try of each point (noopiter) and bound every try and every
+gmin step at 10 iterations (itl2); decks of circuits without the amplifier
+(the pass cell and segment alone, the amplifier railed) take their first
+try back. On the regulation deck of slow_cold sample 1 the run fell from
+9 to 3.7 s with every printed figure the same to ten digits, and at tt the
+regulation, loop, trim, model, psrr, nulling, quiescent, start-up, load
+step and range change benches printed the figures of the CI run of 36e70c8.
+The bias bench's start-up at tt moved from 0.994 to 1.008 us: its held case
+starts from the zero-current state, whose nodes not named in its .ic take
+the values of the operating point before it, and these now differ from the
+former ones by about 1e-33 V, which the start-up amplifies.
+
+With it, three benches did less of what they needed not do. The loop bench
+carried a copy of the error amplifier and bias generator for gm1 in every
+run, also in the mismatch samples that skipped its analysis; gm1 is the
+model bench's fit on the amplifier alone (194.75 uS at tt, where the loop's
+copy read 194.76 uS at 1 mA), and the loop decks without it took a third
+less time with the same margins. The model bench swept the amplifier's
+output from 0 V to VIN twice for its floor and roof; each sweep now covers
+its own side of the loop's VG on the same grid, and its boost fit works out
+each pole's weight once a step of the search rather than once a sample.
+The fitted cards at tt are the same to the last digit. The function bench
+bounds its steps at 50 ns in place of 20 ns: at tt and fast_cold it read
+every word right with every figure within 1e-6 points, in 5,112 steps in
+place of 7,404 at fast_cold.

@@ -9,7 +9,6 @@
 *> expect  ugf_mhz      0.9477  3%
 *> expect  ugf_vg_mhz   0.7605  3%
 *> expect  gain_10k_db  47.35   0.5
-*> expect  gm1_us       100     1%
 
 * Expected figures
 *   The cells of loop_pole_at_vg with a boost path in the EA: VOUT through

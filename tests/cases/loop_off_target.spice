@@ -5,7 +5,6 @@
 *> bench   loop
 *> expect  pm_deg   none
 *> expect  ugf_mhz  none
-*> expect  gm1_us   none
 *> log     the output is outside 3% of its nominal value at this code
 
 * The cells of loop_pole_at_vg with a 3:1 divider, so the loop holds VFB

@@ -6,7 +6,6 @@
 *> expect  pm_deg       66.08   2
 *> expect  ugf_mhz      0.8969  3%
 *> expect  gain_10k_db  39.80   0.5
-*> expect  gm1_us       100     1%
 
 * Hand calculation
 *   rail         CL = 55 x 2 fF/um2 x (30 um + 0.15 um)^2          = 99.99 pF
@@ -18,7 +17,6 @@
 *   phases       atan(f/f1), atan(f/f2) in deg                     = 89.94, 23.98
 *   margin       PM = 180 - 89.94 - 23.98                          = 66.08 deg
 *   at 10 kHz    A0 / |(1 + j 10k/f1) (1 + j 10k/f2)|              = 39.80 dB
-*   fixture      gm1                                               = 100 uS
 * Twice the loop gain would read 1.555 MHz and 52.4 deg, half of it 0.478 MHz
 * and 76.8 deg.
 

@@ -7,7 +7,6 @@
 *> expect  pm_deg       47.86   2
 *> expect  ugf_mhz      5.857   3%
 *> expect  gain_10k_db  44.10   0.5
-*> expect  gm1_us       60      1%
 
 * Hand calculation
 *   rail         CL = 55 x 2 fF/um2 x (30 um + 0.15 um)^2          = 99.99 pF
@@ -20,7 +19,6 @@
 *   phases       atan(f/f1), atan(f/f2) in deg                     = 42.61, 89.52
 *   margin       PM = 180 - 42.61 - 89.52                          = 47.86 deg
 *   at 10 kHz    A0 / |(1 + j 10k/f1) (1 + j 10k/f2)|              = 44.10 dB
-*   fixture      gm1                                               = 60 uS
 * Twice the loop gain would read 9.114 MHz and 35.2 deg, half of it 3.489 MHz
 * and 62.1 deg.
 

@@ -609,8 +609,9 @@ segment and divider drawn and extracted, unless a row says otherwise.
        (yelcap_ctrl in signoff/yelcap.toml and signoff/yelcap_ctrl.toml).
        cshunt is gone from the function bench, which keeps the tight
        truncation error (trtol 1) of failure note 16 and bounds its steps
-       at 20 ns (failure note 28). At the five corners SDO reads every word
-       back right, the outputs sit at their levels after every latch, and
+       at 50 ns (failure notes 28 and 29). At the five corners SDO reads
+       every word back right, the outputs sit at their levels after every
+       latch, and
        the output falls 2.97 to 3.00% at code 0 (2.9724% at slow_hot,
        3.0016% at fast_cold). The function bench at the eight crossings
        of `make crossings` (outside CI, run on commit dc4e9fa) also reads

@@ -74,8 +74,9 @@ schematic bias generator.
 CI runs the regulation, loop, nulling and bias benches at the eight crossings
 with the specification's limits (`signoff run signoff/yelcap_crossings.toml`).
 The figures below come from its run by .ci/run on a clean clone of commit
-36e70c8 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
-133 s (the run of 878b234 gave the same figures in 102 s). The cells are
+c728358 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
+56 s (the run of 36e70c8 gave the same figures in 133 s but for the bias
+start-up, 1.33 us there: failure note 29). The cells are
 the extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the
 schematic bias generator, and the divider senses the output at the pin,
 behind the 0.5 Ohm strap allowance.
@@ -109,7 +110,7 @@ behind the 0.5 Ohm strap allowance.
      - ff_low_cold, at 105 C
    * - Bias start-up from the zero-current state
      - at most 5 us
-     - 1.33 us
+     - 1.34 us
      - sf_low_hot
 
 3. Transient benches, outside CI

@@ -49,8 +49,8 @@ where it says so.
      - serious
      - Pair of 100/1 a side in ten fingers with a 27 uA tail, gm1 of
        194 uS at tt.
-     - model bench, whose fitted cards give gm1 at each corner (194.75 uS
-       at tt), measured on the EA alone
+     - model bench, whose fitted cards give gm1 at each corner, measured
+       on the EA alone (194.75 uS at tt in the CI run of commit c728358)
    * - R3
      - From 100 uA the pass device is in weak inversion, and the first decade
        of a 1 us load step outruns the loop. The plan's equations gave 150 to

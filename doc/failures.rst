@@ -422,10 +422,11 @@ absolute tolerances (abstol 1e-4, vntol 0.2 V), gshunt to 1e-7 or gmin,
 turning off bypass or the body resistor network, or KLU, changed nothing;
 only reltol of 0.1 or more let it converge. The cause lies in the kit's
 models under the HSPICE mode that the kit's ngspice set-up asks for (the
-same deck without it converged, with other model bins and other figures):
+same deck without it converged at all but its first points, with other
+model bins and other figures):
 removing any one of the input pair, the tail, the folding sinks, the
 diode side's cascode or its mirror device, or holding PD, PB or F2 by a
-source, or an input pair of 0.5 um length, let it converge. It was not
+source, or a VFB input device of 0.5 um length, let it converge. It was not
 traced further; the design keeps its devices.
 
 Fix: the gmin stepping is cheapened, not avoided. The sign-off options skip
@@ -433,13 +434,15 @@ the plain first try of each point (noopiter) and bound every try and every
 gmin step at 10 iterations (itl2); decks of circuits without the amplifier
 (the pass cell and segment alone, the amplifier railed) take their first
 try back. On the regulation deck of slow_cold sample 1 the run fell from
-9 to 3.7 s with every printed figure the same to ten digits, and at tt the
-regulation, loop, trim, model, psrr, nulling, quiescent, start-up, load
-step and range change benches printed the figures of the CI run of 36e70c8.
-The bias bench's start-up at tt moved from 0.994 to 1.008 us: its held case
-starts from the zero-current state, whose nodes not named in its .ic take
-the values of the operating point before it, and these now differ from the
-former ones by about 1e-33 V, which the start-up amplifies.
+about 10 s to 3.7 to 4.0 s with every printed figure the same to ten
+digits, and at tt the regulation, loop, trim, model, psrr, nulling,
+quiescent, start-up, load step and range change benches, and the dropout
+bench at slow_hot, printed the figures of the CI run of 36e70c8. The bias
+bench's start-up at tt moved from 0.994 to 1.008 us: its transient starts
+with uic from the state that the operating point before it leaves (with
+noopiter alone the figure moved, with itl2 alone it did not), that state
+now differs from the former one only below the printed digits, and the
+start from the zero-current state amplifies the difference.
 
 With it, three benches did less of what they needed not do. The loop bench
 carried a copy of the error amplifier and bias generator for gm1 in every
@@ -454,3 +457,17 @@ The fitted cards at tt are the same to the last digit. The function bench
 bounds its steps at 50 ns in place of 20 ns: at tt and fast_cold it read
 every word right with every figure within 1e-6 points, in 5,112 steps in
 place of 7,404 at fast_cold.
+
+The CI run of commit c728358, on a clean clone with nothing else running,
+passed in 18 min 44 s with 6,764 s of CPU time, within the budget. From its
+run folders' file times, against the run of 36e70c8: the loop bench took
+1,012 s in all (3,040 s), regulation 835 s (2,828 s), trim 632 s
+(1,926 s), model 561 s (889 s), function 958 s (1,560 s), dropout 74 s
+(232 s), and the planted EA tail fault 222 s (426 s), which it still
+caught with the same undershoot of 150.8 mV at slow_cold and 182.2 mV at
+slow_hot. Of its 654 figures, 27 differ from that run's: the bias start-up
+at each corner, later by 0.014 to 0.021 us (1.2861 us at slow_hot, from
+1.2694 us), for the reason above, and at the crossings by 0.007 to
+0.022 us;
+the model's undershoot error at fast_hot by 0.002 points; and 21 others in
+their eighth digit or beyond.

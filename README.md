@@ -36,7 +36,7 @@ specification's rows judge.
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
-by .ci/run on a clean clone of commit 36e70c8 on 2026-12-26, with the
+by .ci/run on a clean clone of commit c728358 on 2026-12-26, with the
 verdict SIGNOFF PASS: every row is met. Every analog row simulates the
 extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, with their
 wiring capacitance, together with the schematic bias generator, at the five
@@ -73,7 +73,7 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.959 | dB | slow_cold | met on the schematic (stretch) |
 | Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8286 | us | slow_cold iload=10m | met on the schematic |
 | Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
-| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2694 | us | slow_hot | met on the schematic |
+| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2861 | us | slow_hot | met on the schematic |
 | Model load-step undershoot against the extracted transistors | at most 20 | 15 | % | slow_cold | met on the schematic |
 | Register bench around the model, failed checks | at most 0 | 0 |  | tt | met on the schematic |
 | Register outputs unknown during or after reset | at most 0 | 0 |  | tt | met |
@@ -138,12 +138,12 @@ tail strapped on 4 of its 16 fingers, which takes the model's own
 undershoot to 150.8 mV at slow_cold and 182.2 mV at slow_hot (row
 model_own_undershoot), and the register's shadow loading on every SCK edge,
 for which the logic bench counts 241 failed checks of 1,787 (row
-logic_bench). It took 38 min 51 s on 8 cores, with 14,830 s of CPU time
-in its tools, over the 25 minutes and 9,000 s that CI is to keep: see
-failure note 28, which gives the same decks' times on this machine against
-those of the earlier run of 18 min 40 s. Its slowest bench was the
-whole-IP function bench, 356 s at fast_cold (from its run folders' file
-times, with the other benches running beside it). The transient benches
+logic_bench). It took 18 min 44 s on 8 cores, with 6,764 s of CPU time
+in its tools, within the 25 minutes and 9,000 s that CI is to keep (the
+run of commit 36e70c8 took 38 min 51 s and 14,830 s: failure notes 28 and
+29). Its slowest bench was the whole-IP function bench, 238 s at
+fast_cold (from its run folders' file times, with the other benches
+running beside it). The transient benches
 and the loop with no load at the crossings (`make crossings`, outside CI)
 and their figures are in doc/crossings.rst; the function bench was run
 there again with the register extracted from its routed layout, and reads

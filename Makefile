@@ -2,16 +2,16 @@
 # Makefile  Yelcap netlists, simulations and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS    := yelcap_bias yelcap_ea yelcap_pass yelcap_segment yelcap_div
+CELLS    := yelcap_bias yelcap_supervisor yelcap_ea yelcap_pass yelcap_segment yelcap_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := yelcap_ea yelcap_pass yelcap_segment yelcap_div yelcap_ctrl
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change
+BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change enable power
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
-CHECKS   := check-measures check-straps check-poles check-trim check-reset check-logic check-rtl
+CHECKS   := check-measures check-straps check-poles check-gm1 check-trim check-reset check-logic check-rtl
 
 MODEL    := build/model/yelcap.osdi
 FIT      := build/model/fit
@@ -179,6 +179,9 @@ check-straps:
 
 check-poles:
 	tclsh tests/poles.test
+
+check-gm1:
+	tclsh tests/gm1.test
 
 check-trim:
 	tclsh tests/trim.test

@@ -7,7 +7,7 @@ Yelcap register word bench
 
 * The register from its supply, VDD at the run's VIN
 Vsupply vdd 0 {vdd}
-Xdut le range rst_n sck sdi sdo trim0 trim1 trim2 trim3 trim4 0 vdd yelcap_ctrl
+Xdut le por_n range rst_n sck sdi sdo trim0 trim1 trim2 trim3 trim4 0 vdd yelcap_ctrl
 
 * Pins behind 1 kOhm with 2 ns edges. RST_N is released at 0.4 us. SCK
 * runs at 10 MHz from 0.5 us for fourteen rising edges: word 101101 (code
@@ -26,6 +26,9 @@ Rrst  rst_src rst_n 1k
 Rsck  sck_src sck   1k
 Rsdi  sdi_src sdi   1k
 Rle   le_src  le    1k
+
+* Power-on reset held inactive
+Rpor  vdd     por_n 1k
 
 * Outputs into the core's pin loads: the divider's tap gates and the
 * segment's switch, a few fF each, and SDO into the next register's SDI

@@ -106,6 +106,11 @@ proc read_ac {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                fail "$path: unparsed value $word"
+            }
+        }
         set row {}
         for {set k 0} {$k < [llength $words]} {incr k 3} {
             if {$k == 0} {
@@ -153,6 +158,33 @@ proc at_frequency {rows frequency} {
         }
     }
     return $best
+}
+
+proc positive {value name} {
+    if {![string is double -strict $value] || $value <= 0 || $value != $value} {
+        fail "fit of $name gave $value"
+    }
+    return $value
+}
+
+# gm1 of the EA from its output current against VFB (rows of read_ac): the
+# value at 1 kHz, and the folding pole as the single pole with the same
+# phase lag, taken where the lag is between 5 and 60 degrees
+proc fit_transconductance {rows} {
+    set pi 3.141592653589793
+    set gm1 [positive [lindex [at_frequency $rows 1e3] 1] gm1]
+    set estimates {}
+    foreach row $rows {
+        lassign $row frequency re im
+        set lag [expr {-atan2($im, $re)}]
+        if {$lag > 5 * $pi / 180 && $lag < 60 * $pi / 180} {
+            lappend estimates [expr {$frequency / tan($lag)}]
+        }
+    }
+    if {[llength $estimates] == 0} {
+        fail "the EA transconductance shows no phase lag to fit the folding pole"
+    }
+    list $gm1 [positive [median $estimates] ffold]
 }
 
 proc median {list} {

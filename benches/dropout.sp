@@ -16,7 +16,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator behind the strap allowance of its layout, 0.5 Ohm at each pin
-Xdut  vin vout vref 0 regulator range={range}
+Xdut  vin vout vref 0 vin regulator range={range}
 
 * Core rail
 Xdec  vout 0 core_decap

@@ -15,7 +15,8 @@ Vfb     vfb 0 dc 0.6 ac 1
 * Bias from the generator's schematic netlist, written as a plain
 * subcircuit by make, since the generator is not a cell of this sign-off
 .include ../build/xschem/yelcap_bias.fixture.spice
-Xbias   vin 0 vbp vbn yelcap_bias
+Ren     vin en 10k
+Xbias   vin 0 en vbp vbn yelcap_bias
 
 * EA loaded by Cc alone, five MIM units to ground
 Xea vin 0 vbp vbn vref vfb vout vg yelcap_ea

@@ -15,16 +15,18 @@ Xref    vref 0 ref_source
 * Whole IP behind the strap allowance, 0.5 Ohm at VIN and at VOUT
 Rstrap_in  vin vin_pin 0.5
 Rstrap_out vout_pin vout 0.5
-Xdut  vin_pin vout_pin vref 0 rst_n sck sdi latch sdo yelcap
+Xdut  vin_pin vout_pin vref 0 en rst_n sck sdi latch sdo yelcap
 Xdec  vout 0 core_decap
 
-* Register pins behind 1 kOhm with 2 ns edges. RST_N is held low through
-* the ramp and released at 11 us. Each load shifts a word in on six rising
+* EN tied to VIN, and the register pins behind 1 kOhm with 2 ns edges.
+* RST_N is held low through the ramp and released at 11 us, as a host may
+* still do beside the supervisor. Each load shifts a word in on six rising
 * SCK edges 100 ns apart and latches it on a seventh inside LE: code 0 at
 * 20 us, code 13 at 27 us, code 16 in the high range at 33 us and the
 * nominal word at 50 us. Six more edges at 51 us, with no latch, shift the
 * nominal word out on SDO.
 .include function_pins.inc
+Ren   vin_pin en 1k
 Vrst  rst_src 0 pwl(0 0 11u 0 11.002u {vdd})
 Rrst  rst_src rst_n 1k
 Rsck  sck_src sck   1k

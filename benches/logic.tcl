@@ -9,10 +9,10 @@
 # (default rtl/yelcap_ctrl.sv) chained in Icarus (benches/logic_pair.sv).
 # The first register's TRIM and RANGE drive the model's core through
 # bridges with 2 ns edges and 1 kOhm; the second register takes the first
-# one's SDO on an SCK skewed 20 ns late. Every check is against a
-# reference of the two registers kept here, and against the model's own
-# divider ratio. Prints failures and checks; exits non-zero when the bench
-# cannot run.
+# one's SDO on an SCK skewed 20 ns late. A POR_N pulse at the end resets
+# both loaded registers. Every check is against a reference of the two
+# registers kept here, and against the model's own divider ratio. Prints
+# failures and checks; exits non-zero when the bench cannot run.
 
 package require Tcl 8.6
 package require fileutil
@@ -107,7 +107,7 @@ foreach key {ratio0 rstep} {
 
 set period 100
 set skew   20
-foreach pin {rst le sck1 sck2 sdi} level {1 0 0 0 0} {
+foreach pin {rst por le sck1 sck2 sdi} level {1 1 0 0 0 0} {
     set wave($pin) [list [list 0 $level]]
     set now($pin) $level
 }
@@ -281,11 +281,28 @@ set t [latch $t]
 incr t $settle
 expect_words [expr {$t - 100}] "chain, second register code 5 in the high range"
 expect_vout [expr {$t - 100}] "chain, first register code 27"
-set stop $t
 
 if {$shadow(1) != 54 || $shadow(2) != 11} {
     fail "the reference registers hold $shadow(1) and $shadow(2) after the chain, not 54 and 11"
 }
+
+# Brownout of the loaded chain: POR_N low for 1 us with RST_N high and SCK
+# idle brings both registers back to the reset word, and a latch with no
+# shift after it keeps code 16 in both
+drive por [expr {$t + 100}] 0
+reset_registers
+expect_words [expr {$t + 1000}] "in power-on reset"
+expect_sdo [expr {$t + 1000}]
+drive por [expr {$t + 1100}] 1
+incr t 4000
+expect_words [expr {$t - 100}] "after the power-on reset"
+expect_vout [expr {$t - 100}] "after the power-on reset"
+expect_sdo [expr {$t - 100}]
+set t [latch $t]
+incr t $settle
+expect_words [expr {$t - 100}] "latch with no shift after the power-on reset"
+expect_vout [expr {$t - 100}] "latch with no shift after the power-on reset"
+set stop $t
 
 proc pwl {points scale} {
     set text "pwl("
@@ -321,21 +338,24 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 Rstrap_in  vin vin_core 0.5
 Rstrap_out vout_core vout 0.5
-Xcore   vin_core vout_core vout vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Xcore   vin_core vout_core vout vref 0 en por_n trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Ren     vin en 10k
+Cpor    por_n 0 5f
 Xdec    vout 0 core_decap
 Iload   vout 0 pwl($load_points)
 
 * Register inputs from the bench, 2 ns edges, read at the middle of VIN
 Vrst  rst_a  0 [pwl $wave(rst) $vdd]
+Vpor  por_a  0 [pwl $wave(por) $vdd]
 Vle   le_a   0 [pwl $wave(le) $vdd]
 Vsck1 sck1_a 0 [pwl $wave(sck1) $vdd]
 Vsck2 sck2_a 0 [pwl $wave(sck2) $vdd]
 Vsdi  sdi_a  0 [pwl $wave(sdi) $vdd]
-Ain   \[rst_a le_a sck1_a sck2_a sdi_a\] \[rst_d le_d sck1_d sck2_d sdi_d\] to_logic
+Ain   \[rst_a por_a le_a sck1_a sck2_a sdi_a\] \[rst_d por_d le_d sck1_d sck2_d sdi_d\] to_logic
 .model to_logic adc_bridge(in_low=[expr {0.45 * $vdd}] in_high=[expr {0.55 * $vdd}])
 
 * The two registers in Icarus; the first listed node is the vector's MSB
-Apair \[rst_d le_d sck1_d sck2_d sdi_d\] \[[join [lmap n $outputs {string cat $n _d}]]\] pair
+Apair \[rst_d por_d le_d sck1_d sck2_d sdi_d\] \[[join [lmap n $outputs {string cat $n _d}]]\] pair
 .model pair d_cosim simulation=\"$ivlng\" sim_args=\[\"logic_pair.vvp\"\]
 
 * Outputs at VIN level with 2 ns edges; the first register's drive the

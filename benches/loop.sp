@@ -18,8 +18,11 @@ Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
-* Regulator, wired as its core but for the probes at VFB and VG
-Xbias vin 0 vbp vbn yelcap_bias
+* Regulator, wired as its core but for the probes at VFB and VG, with EN
+* through the control pins' 10 kOhm
+Ren   vin en 10k
+Xbias vin 0 en vbp vbn yelcap_bias
+Xsup  vin 0 en vg por_n yelcap_supervisor
 Xea   vin 0 vbp vbn vref vfb_amp vout vg_amp yelcap_ea
 Xpass vin vg vout 0 yelcap_pass
 Xseg  vin vg vout 0 range yelcap_segment

@@ -31,13 +31,6 @@ if {![file exists $osdi]} {
     fail "$osdi is missing; run make model"
 }
 
-proc positive {value name} {
-    if {![string is double -strict $value] || $value <= 0 || $value != $value} {
-        fail "fit of $name gave $value"
-    }
-    return $value
-}
-
 # ---------------------------------------------------------------------------
 # Operating points of the whole regulator
 # ---------------------------------------------------------------------------
@@ -52,7 +45,7 @@ set op [simulate operating transistors "
 Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
-Xdut    vin vout vref 0 regulator
+Xdut    vin vout vref 0 vin regulator
 Xdec    vout 0 core_decap
 Iload   vout 0 1m
 .control
@@ -82,7 +75,8 @@ set ea_fixture "
 .option num_threads=1
 .param afb=0 avin=0 ag=0 aout=0
 Vin   vin 0 dc $vin_op(1m) ac {avin}
-Xbias vin 0 vbp vbn yelcap_bias
+Ren   vin en 10k
+Xbias vin 0 en vbp vbn yelcap_bias
 Xea   vin 0 vbp vbn vref vfb vout vg yelcap_ea
 Vref  vref 0 0.6
 Vfb   vfb 0 dc $vfb_op(1m) ac {afb}
@@ -115,21 +109,7 @@ set fb  [read_ac [file join $dir ea_ac ea_fb.dat]]
 set out [read_ac [file join $dir ea_ac ea_out.dat]]
 set vin [read_ac [file join $dir ea_ac ea_vin.dat]]
 
-# gm1 at low frequency, and the folding pole as the single pole with the
-# same phase lag, taken where the lag is between 5 and 60 degrees
-set gm1 [positive [lindex [at_frequency $fb 1e3] 1] gm1]
-set estimates {}
-foreach row $fb {
-    lassign $row frequency re im
-    set lag [expr {-atan2($im, $re)}]
-    if {$lag > 5 * $pi / 180 && $lag < 60 * $pi / 180} {
-        lappend estimates [expr {$frequency / tan($lag)}]
-    }
-}
-if {[llength $estimates] == 0} {
-    fail "the EA transconductance shows no phase lag to fit the folding pole"
-}
-set ffold [positive [median $estimates] ffold]
+lassign [fit_transconductance $fb] gm1 ffold
 
 # Input capacitance at VFB, at 1 MHz
 lassign [at_frequency $fb 1e6] frequency - - - input_im
@@ -354,41 +334,45 @@ meas dc vg_10m when id=10m
 foreach load $loads {
     set vg_pass($load) [need $pass vg_$load pass_dc]
 }
+# From 10 uA, the least that either segment carries in regulation (the
+# high range with no load), to 30 mA
 set sweep {}
 foreach row [read_real [file join $dir pass_dc pass_dc.dat]] {
     lassign $row vg id
-    if {$id >= 3e-6 && $id <= 30e-3} {
+    if {$id >= 10e-6 && $id <= 30e-3} {
         lappend sweep [list [expr {$vin_pass - $vg}] $id]
     }
 }
 if {[llength $sweep] < 20} {
-    fail "the pass sweep spans too few points between 3 uA and 30 mA"
+    fail "the pass sweep spans too few points between 10 uA and 30 mA"
 }
 
-# EKV interpolation fitted on the logarithm of the current
+# EKV interpolation with mobility reduction, fitted on the logarithm of the
+# current. Without theta the fit bent n to reach both ends, and the gate
+# moved 5% too far over the load step at slow_cold.
 set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-proc ekv {vsg ispec vt n} {
+proc ekv {vsg ispec vt n theta} {
     global ut
     set x [expr {($vsg - $vt) / (2 * $n * $ut)}]
     set q [expr {$x > 40 ? $x : log(1 + exp($x))}]
-    expr {$ispec * $q * $q}
+    expr {$ispec * $q * $q / (1 + $theta * $q)}
 }
-proc ekv_error {log_ispec vt n} {
+proc ekv_error {log_ispec vt n theta} {
     global sweep
-    if {$n < 1 || $n > 3} {
+    if {$n < 1 || $n > 3 || $theta < 0} {
         return 1e30
     }
     set ispec [expr {exp($log_ispec)}]
     set sum 0.0
     foreach point $sweep {
         lassign $point vsg id
-        set sum [expr {$sum + pow(log([ekv $vsg $ispec $vt $n] / $id), 2)}]
+        set sum [expr {$sum + pow(log([ekv $vsg $ispec $vt $n $theta] / $id), 2)}]
     }
     return $sum
 }
-set fit [math::optimize::nelderMead ekv_error [list [expr {log(1e-3)}] 0.5 1.3] \
-    -scale {1.0 0.1 0.2} -maxiter 1500 -ftol 1e-12]
-lassign [dict get $fit x] log_ispec vt n
+set fit [math::optimize::nelderMead ekv_error [list [expr {log(1e-3)}] 0.5 1.3 0.1] \
+    -scale {1.0 0.1 0.2 0.1} -maxiter 3000 -ftol 1e-12]
+lassign [dict get $fit x] log_ispec vt n theta
 set ispec_sat [expr {exp($log_ispec)}]
 set ekv_residual [expr {exp(sqrt([dict get $fit y] / [llength $sweep])) - 1}]
 
@@ -450,10 +434,35 @@ set cgnd_fit [expr {max(0.0, ($cgnd(100u) + $cgnd(10m)) / 2)}]
 # ---------------------------------------------------------------------------
 
 # The segment's pass device is the pass cell's, so its channel and gate
-# charge take the pass card. The switch's on resistance comes from the pole
-# from VG to the segment gate with the segment carrying 10 mA, over the
-# gate capacitance of the pass device at 10 mA; the control's delay from
-# RANGE to JOIN crossing half the supply, as one time constant.
+# charge take the pass card. Joined, VG also carries the range switch, the
+# pull-up and the segment's wiring, which the high range's load step feels:
+# that excess over the pass device's own gate capacitance is taken from the
+# total current into VG at the gate voltages of the pass cell's 100 uA and
+# 10 mA, since the switch's lag turns the channel current at VIN and VOUT
+# partly imaginary. The switch's on resistance comes from the pole from VG
+# to the segment gate with the segment carrying 10 mA, over the gate
+# capacitance of the pass device at 10 mA; the control's delay from RANGE
+# to JOIN crossing half the supply, as one time constant.
+set excess {}
+foreach load {100u 10m} {
+    simulate segment_ac_$load transistors "
+.option num_threads=1
+Vin    vin 0 dc $vin_pass
+Vg     vg 0 dc $vg_pass($load) ac 1
+Vout   vout 0 dc $vout_op(1m)
+Vrange range 0 dc $vin_pass
+Xseg   vin vg vout 0 range yelcap_segment
+.control
+option noopiter=0
+ac lin 1 100k 100k
+wrdata gate.dat i(vg)
+.endc"
+    lassign [lindex [read_ac [file join $dir segment_ac_$load gate.dat]] 0] frequency - gate_im
+    set segment_gate [expr {-$gate_im / (2 * $pi * $frequency)}]
+    lappend excess [expr {$segment_gate - $cgs($load) - $cgd($load) - $cgnd($load)}]
+}
+set seg_cgnd [expr {max(0.0, ([lindex $excess 0] + [lindex $excess 1]) / 2)}]
+
 set seg [simulate segment_gate transistors [bench_body segment_gate]]
 set tau_switch [positive [expr {[need $seg tau_ns segment_gate] * 1e-9}] tau_switch]
 set ron [positive [expr {$tau_switch / ($cgs(10m) + $cgd(10m))}] ron]
@@ -573,10 +582,11 @@ set cards [join [list \
     [card yelcap_ea_fit yelcap_ea_va [list gm1 $gm1 isrc $isrc isnk $isnk ffold $ffold \
         cin $cin r1 $r1 kin $kin vg0 $vg0 c1 $c1 c1in $c1in vfloor $vfloor vroof $vroof \
         gmb $gmb rb $rb cb $cb flag $flag iq $iq]] \
-    [card yelcap_pass_fit yelcap_pass_va [list ispec $ispec vt $vt n $n lambda $lambda \
+    [card yelcap_pass_fit yelcap_pass_va [list ispec $ispec vt $vt n $n theta $theta lambda $lambda \
         cgs0 $cgs0 cgsch $cgsch cgd0 $cgd0 cgdch $cgdch cgnd $cgnd_fit cc $cc rz $rz]] \
-    [card yelcap_seg_fit yelcap_segment_va [list ispec $ispec vt $vt n $n lambda $lambda \
-        cgs0 $cgs0 cgsch $cgsch cgd0 $cgd0 cgdch $cgdch tjoin $tjoin ron $ron]] \
+    [card yelcap_seg_fit yelcap_segment_va [list ispec $ispec vt $vt n $n theta $theta lambda $lambda \
+        cgs0 $cgs0 cgsch $cgsch cgd0 $cgd0 cgdch $cgdch cgnd $seg_cgnd \
+        tjoin $tjoin ron $ron]] \
     [card yelcap_div_fit yelcap_div_va [list rtotal $rtotal ratio0 $ratio0 rstep $rstep \
         cfb $cfb cff $cff gbleed $gbleed]]] \n\n]
 fileutil::writeFile [file join $dir params.spice] \
@@ -586,7 +596,7 @@ fileutil::writeFile [file join $dir params.spice] \
 # figure
 puts "fit: boost step residual [format %.1f [expr {100 * $boost_residual}]] % of its peak"
 puts "fit: Cc branch residual [format %.2g $compensation_residual] (log magnitude and phase, rms)"
-puts "fit: pass current residual [format %.1f [expr {100 * $ekv_residual}]] % rms, 3 uA to 30 mA"
+puts "fit: pass current residual [format %.1f [expr {100 * $ekv_residual}]] % rms, 10 uA to 30 mA"
 puts "fit: Cgd with the channel off [format %.3g $cgd_off_pf] pF"
 puts "fit: divider ratio off its straight line by [format %.2g [expr {100 * $ratio_residual}]] % at most over the 32 codes"
 puts "fit: segment switch [format %.3g $tau_switch] s, control [format %.3g $tjoin] s"
@@ -628,7 +638,7 @@ foreach view {transistors model} {
 Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
-Xdut    vin vout vref 0 regulator code={code}
+Xdut    vin vout vref 0 vin regulator code={code}
 Xdec    vout 0 core_decap
 Iload   vout 0 1m
 .control

@@ -14,7 +14,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator and core rail, no load
-Xdut  vin vout vref 0 regulator range={range}
+Xdut  vin vout vref 0 vin regulator range={range}
 Xdec  vout 0 core_decap
 
 .control

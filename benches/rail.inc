@@ -32,10 +32,14 @@ Rrange  levelr RANGE 10k
 .ends core_controls
 
 * Analog core behind the strap allowance of its layout, 0.5 Ohm at VIN and
-* at VOUT, sensed at the pin, with its trim and range pins held
-.subckt regulator VIN VOUT VREF VSS code=16 range=0
+* at VOUT, sensed at the pin, with its trim and range pins held. EN comes
+* through the same 10 kOhm as the other control pins, and POR_N carries the
+* register's input pin.
+.subckt regulator VIN VOUT VREF VSS EN code=16 range=0
 Rstrap_in  VIN vin_core 0.5
 Rstrap_out vout_core VOUT 0.5
-Xcore      vin_core vout_core VOUT VREF VSS trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Ren        EN en 10k
+Cpor       por_n VSS 5f
+Xcore      vin_core vout_core VOUT VREF VSS en por_n trim0 trim1 trim2 trim3 trim4 range yelcap_core
 Xcontrols  VIN VSS trim0 trim1 trim2 trim3 trim4 range core_controls code={code} range={range}
 .ends regulator

@@ -16,7 +16,9 @@ Xref    vref 0 ref_source
 * the regulator of rail.inc spelled out, since RANGE moves here
 Rstrap_in  vin       vin_core 0.5
 Rstrap_out vout_core vout     0.5
-Xdut vin_core vout_core vout vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Xdut vin_core vout_core vout vref 0 en por_n trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Ren  vin en 10k
+Cpor por_n 0 5f
 
 * Trim code 16 as the register holds it, behind 10 kOhm
 Rtrim0 trim0 0     10k

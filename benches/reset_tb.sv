@@ -1,21 +1,22 @@
 // ---------------------------------------------------------------------------
 // reset_tb.sv  Reset test of the register's gate-level netlist
 // ---------------------------------------------------------------------------
-// Every input starts unknown. RST_N is asserted with SCK, SDI and LE still
-// unknown, the inputs are then set idle and RST_N released, and two words
-// are loaded. The seven outputs are read at each check; an output that is
-// not 0 or 1 counts as unknown, one that is 0 or 1 but not the expected
-// level counts as wrong.
+// The reset is taken twice from every input unknown: through POR_N with
+// RST_N unknown and then high, and through RST_N with POR_N unknown and
+// then high. Two words are loaded after each. POR_N is also pulsed on a
+// loaded word with RST_N high. The seven outputs are read at each check;
+// an output that is not 0 or 1 counts as unknown, one that is 0 or 1 but
+// not the expected level counts as wrong.
 
 `timescale 1ns / 1ps
 
 module reset_tb;
 
-    logic RST_N, SCK, SDI, LE;
+    logic RST_N, POR_N, SCK, SDI, LE;
     wire SDO, RANGE;
     wire [4:0] TRIM;
 
-    yelcap_ctrl dut (.RST_N(RST_N), .SCK(SCK), .SDI(SDI), .LE(LE),
+    yelcap_ctrl dut (.RST_N(RST_N), .POR_N(POR_N), .SCK(SCK), .SDI(SDI), .LE(LE),
                      .SDO(SDO), .TRIM(TRIM), .RANGE(RANGE));
 
     // SCK at 10 MHz when running
@@ -54,28 +55,61 @@ module reset_tb;
         #(HALF);
     endtask
 
-    // Reset state: SDO 1, TRIM 10000, RANGE 0
-    localparam logic [6:0] RESET = 7'b1_10000_0;
+    // Reset state: SDO 1, TRIM 10000, RANGE 0, and its complement, which
+    // SDO holds after a load of 011111
+    localparam logic [6:0] RESET      = 7'b1_10000_0;
+    localparam logic [6:0] COMPLEMENT = 7'b0_01111_1;
+
+    // Two words with every output changed: TRIM 01101, RANGE 1, SDO then
+    // holding the first bit shifted in, 0; and back, TRIM 10010, RANGE 0,
+    // SDO 1
+    task automatic load_both(input string after);
+        load(6'b011011);
+        #100 check({"after a load of 011011, ", after}, 7'b0_01101_1);
+        load(6'b100100);
+        #100 check({"after a load of 100100, ", after}, 7'b1_10010_0);
+    endtask
 
     initial begin
-        {RST_N, SCK, SDI, LE} = 'x;
+        // Power-on reset
+        {RST_N, POR_N, SCK, SDI, LE} = 'x;
+        #100;
+        POR_N = 0;
+        #100 check("in power-on reset, inputs unknown", RESET);
+        #100 check("in power-on reset, inputs unknown", RESET);
+        RST_N = 1;
+        #100 check("in power-on reset, RST_N high", RESET);
+        {SCK, SDI, LE} = '0;
+        #100 check("in power-on reset, inputs idle", RESET);
+        POR_N = 1;
+        #100 check("after the power-on reset", RESET);
+        #1000 check("after the power-on reset", RESET);
+        load_both("power-on reset");
+
+        // Brownout of a loaded word, RST_N high and SCK idle
+        load(6'b011111);
+        #100 check("after a load of 011111", COMPLEMENT);
+        POR_N = 0;
+        #100 check("in power-on reset of a loaded word", RESET);
+        POR_N = 1;
+        #100 check("after the power-on reset of a loaded word", RESET);
+
+        // Host reset, from a loaded word and then every input unknown
+        load(6'b011111);
+        #100 check("after a load of 011111", COMPLEMENT);
+        {RST_N, POR_N, SCK, SDI, LE} = 'x;
         #100;
         RST_N = 0;
-        #100 check("during reset, inputs unknown", RESET);
-        #100 check("during reset, inputs unknown", RESET);
+        #100 check("in host reset, inputs unknown", RESET);
+        #100 check("in host reset, inputs unknown", RESET);
+        POR_N = 1;
+        #100 check("in host reset, POR_N high", RESET);
         {SCK, SDI, LE} = '0;
-        #100 check("during reset, inputs idle", RESET);
+        #100 check("in host reset, inputs idle", RESET);
         RST_N = 1;
-        #100 check("after reset", RESET);
-        #1000 check("after reset", RESET);
-
-        // A word with every output changed: TRIM 01101, RANGE 1. SDO then
-        // holds the first bit of the word shifted in, 0.
-        load(6'b011011);
-        #100 check("after a load of 011011", 7'b0_01101_1);
-        // and back the other way: TRIM 10010, RANGE 0; SDO holds 1
-        load(6'b100100);
-        #100 check("after a load of 100100", 7'b1_10010_0);
+        #100 check("after the host reset", RESET);
+        #1000 check("after the host reset", RESET);
+        load_both("host reset");
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown);

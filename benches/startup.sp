@@ -15,7 +15,7 @@ Rsupply vsrc vin 0.5
 Xref    vref 0 ref_source
 
 * Regulator, core rail and a resistive load of {iload} at 1.2 V
-Xdut  vin vout vref 0 regulator range={range}
+Xdut  vin vout vref 0 vin regulator range={range}
 Xdec  vout 0 core_decap
 Rload vout 0 {1.2 / iload}
 
@@ -30,9 +30,13 @@ let band = 0.02 * vfinal
 let distance = abs(v(vout) - vfinal)
 meas tran settle when distance=band cross=last
 
+* Highest output over the run, for the overshoot of the start-up
+meas tran peak max v(vout)
+
 if abs(vfinal - 1.2) < 0.036
   let settle_us = settle * 1e6
-  print settle_us
+  let startup_peak_v = peak
+  print settle_us startup_peak_v
 else
   echo "the output settles at $&vfinal V, outside 3% of 1.2 V"
 end

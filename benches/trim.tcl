@@ -88,7 +88,9 @@ Xref    vref 0 ref_source
 * place of its fixed levels
 Rstrap_in  vin vin_core 0.5
 Rstrap_out vout_core vout 0.5
-Xcore vin_core vout_core vout vref 0 trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Xcore vin_core vout_core vout vref 0 en por_n trim0 trim1 trim2 trim3 trim4 range yelcap_core
+Ren   vin en 10k
+Cpor  por_n 0 5f
 Vtrim0 level0 0 dc 0
 Vtrim1 level1 0 dc 0
 Vtrim2 level2 0 dc 0

@@ -574,7 +574,7 @@ segment and divider drawn and extracted, unless a row says otherwise.
        the margins moved by less than 0.5 deg. It has since left the loop
        bench, whose decks now hold the regulator alone; gm1 comes from the
        model bench's fit on the EA alone (design failure notes, 'DC points
-       that plain Newton never closes').
+       that start cold').
      - rows phase_margin, phase_margin_light and the high range's margins
    * - R44
      - Three notes disagreed with the circuit: the range switch's timing,

@@ -409,25 +409,34 @@ bench 231 s in all, from 442 and 501 s), still over the budget; the same
 regulation deck at tt then took 11.7 s of CPU time alone. The budget stays
 unmet as measured on this machine.
 
-29. DC points that plain Newton never closes
-============================================
+29. DC points that start cold
+=============================
 
 Every operating point and every DC sweep point of the regulator fell back
 to ngspice's gmin stepping, in every bench and at every corner: the CI run
 of commit 36e70c8 logged about 11,500 of them, 21 for the 21 points of each
 regulation deck. A sweep of VFB in 1 uV steps on the error amplifier alone,
-biased by ideal sources, did the same, so a converged point is not a fixed
-point of plain Newton there. Raising the iteration limit to 1,000, the
-absolute tolerances (abstol 1e-4, vntol 0.2 V), gshunt to 1e-7 or gmin,
-turning off bypass or the body resistor network, or KLU, changed nothing;
-only reltol of 0.1 or more let it converge. The cause lies in the kit's
-models under the HSPICE mode that the kit's ngspice set-up asks for (the
-same deck without it converged at all but its first points, with other
-model bins and other figures):
-removing any one of the input pair, the tail, the folding sinks, the
-diode side's cascode or its mirror device, or holding PD, PB or F2 by a
-source, or a VFB input device of 0.5 um length, let it converge. It was not
-traced further; the design keeps its devices.
+biased by ideal sources, did the same. Raising the iteration limit to
+1,000, the absolute tolerances (abstol 1e-4, vntol 0.2 V), gshunt to 1e-7
+or gmin, turning off bypass or the body resistor network, or KLU, changed
+nothing; only reltol of 0.1 or more let it converge.
+
+This note first put the cause in the kit's models and read the sweep as
+proof that a converged point is not a fixed point of plain Newton. Both
+were wrong. The cause is ngspice's HSPICE compatibility mode, which the
+kit's ngspice set-up selects (ngbehavior hsa): from ngspice 42 on, it
+solves every DC sweep point from the built-in starting guess rather than
+from the previous point, so a circuit whose cold start needs gmin stepping
+needs it at every point. The error amplifier's cold start is an ordinary
+one of that kind. From its own solution the regulator closes by plain
+Newton. On the regulation deck at tt, with the supply at 1.8 V and 100 uA
+of load, under the sign-off's ngspice settings (ngbehavior hsa) with the
+transient rescue of a failed operating point turned off (optran 1 1 1 0
+1u 0): a cold operating point went to gmin stepping and took 717
+iterations; a .nodeset of VG alone still went to gmin stepping (759); a
+.nodeset of all 245 nodes at that solution closed by plain Newton in 7
+iterations, with no gmin stepping.
+The design keeps its devices.
 
 Fix: the gmin stepping is cheapened, not avoided. The sign-off options skip
 the plain first try of each point (noopiter) and bound every try and every

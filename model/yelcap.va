@@ -101,6 +101,7 @@ module yelcap_pass_va(VIN, VG, VOUT, VSS);
     parameter real ispec  = 1e-3   from (0:inf);   // A
     parameter real vt     = 0.45;                  // V, source-referred threshold
     parameter real n      = 1.3    from (0:inf);
+    parameter real theta  = 0.0    from [0:inf);   // mobility reduction with inversion
     parameter real lambda = 0.1    from [0:inf);   // 1/V
 
     // Gate capacitances, overlap plus channel share
@@ -127,6 +128,7 @@ module yelcap_pass_va(VIN, VG, VOUT, VSS);
         // Length modulation grows with |vsd| either way, so that a
         // reversed channel (VOUT above VIN) never turns its current round
         I(VIN, VOUT) <+ ispec * (forward * forward - reverse * reverse)
+                      / (1.0 + theta * forward)
                       * (1.0 + lambda * sqrt(vsd * vsd + 1e-6));
 
         // Channel charge follows the forward inversion charge
@@ -154,11 +156,13 @@ module yelcap_segment_va(VIN, VG, VOUT, VSS, RANGE);
     parameter real ispec  = 1e-3   from (0:inf);   // A
     parameter real vt     = 0.45;                  // V
     parameter real n      = 1.3    from (0:inf);
+    parameter real theta  = 0.0    from [0:inf);   // mobility reduction with inversion
     parameter real lambda = 0.1    from [0:inf);   // 1/V
     parameter real cgs0   = 0.5e-12 from [0:inf);  // F
     parameter real cgsch  = 1e-12   from [0:inf);  // F
     parameter real cgd0   = 0.2e-12 from [0:inf);  // F
     parameter real cgdch  = 0.0     from [0:inf);  // F
+    parameter real cgnd   = 0.0     from [0:inf);  // F, gate to VSS: switch, pull-up and wiring
 
     // Range switch
     parameter real tjoin  = 0.4e-6 from (0:inf);   // s, RANGE to the switch's control
@@ -190,10 +194,12 @@ module yelcap_segment_va(VIN, VG, VOUT, VSS, RANGE);
         forward = `softplus((vsg - vt) / slope);
         reverse = `softplus((vsg - vt - n * vsd) / slope);
         I(VIN, VOUT) <+ ispec * (forward * forward - reverse * reverse)
+                      / (1.0 + theta * forward)
                       * (1.0 + lambda * sqrt(vsd * vsd + 1e-6));
         share = `sigmoid((vsg - vt) / slope);
         I(VIN, GATE)  <+ ddt(cgs0 * vsg + cgsch * slope * forward);
         I(GATE, VOUT) <+ ddt((cgd0 + cgdch * share) * V(GATE, VOUT));
+        I(GATE, VSS)  <+ cgnd * ddt(V(GATE, VSS));
 
         I(RANGE, VSS) <+ cin * ddt(V(RANGE, VSS));
     end

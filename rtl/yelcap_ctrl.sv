@@ -4,6 +4,7 @@
 
 module yelcap_ctrl (
     input  logic       RST_N,
+    input  logic       POR_N,
     input  logic       SCK,
     input  logic       SDI,
     input  logic       LE,
@@ -17,25 +18,29 @@ module yelcap_ctrl (
 
     logic [5:0] shift;
     logic [5:0] shadow;
+    logic       reset_n;
+
+    // Host reset or power-on reset
+    assign reset_n = RST_N & POR_N;
 
     // Shift register
-    always_ff @(posedge SCK or negedge RST_N)
-        if (!RST_N)
+    always_ff @(posedge SCK or negedge reset_n)
+        if (!reset_n)
             shift <= NOMINAL;
         else if (!LE)
             shift <= {shift[4:0], SDI};
 
     // Shadow register
-    always_ff @(posedge SCK or negedge RST_N)
-        if (!RST_N)
+    always_ff @(posedge SCK or negedge reset_n)
+        if (!reset_n)
             shadow <= NOMINAL;
         else if (LE)
             shadow <= shift;
 
     // SDO is launched on the falling edge, half a cycle after the shift, so
     // that the next register of a chain on a skewed SCK still takes the bit.
-    always_ff @(negedge SCK or negedge RST_N)
-        if (!RST_N)
+    always_ff @(negedge SCK or negedge reset_n)
+        if (!reset_n)
             SDO <= NOMINAL[5];
         else
             SDO <= shift[5];

@@ -45,10 +45,10 @@ proc run_logic {name args} {
     list $failed $figures $output
 }
 
-test register {the register passes all 1787 checks} -body {
+test register {the register passes all 1833 checks} -body {
     lassign [run_logic register [file join $root rtl yelcap_ctrl.sv] $params] failed figures
     list $failed $figures
-} -result {0 {checks 1787 failures 0}}
+} -result {0 {checks 1833 failures 0}}
 
 test sdo-rising {SDO moving on the rising edge is caught on the skewed chain (R28)} -body {
     lassign [run_logic sdo_rising [file join $cases logic_sdo_rising.sv] $params] failed figures output
@@ -63,6 +63,17 @@ test shift-reset-zero {a shift register reset apart from the shadow fails the la
         [regexp {miss: latch with no shift after reset: register 1 pin trim4} $output] \
         [regexp {miss: latch with no shift after reset: output} $output]
 } -result {0 1 1 1}
+
+# The brownout finds words 54 and 11 in the chain, three and four bits off
+# the reset word 32
+test por-ignored {a register whose POR_N does nothing keeps its word through the brownout} -body {
+    lassign [run_logic por_ignored [file join $cases logic_por_ignored.sv] $params] failed figures output
+    list $failed [expr {[dict get $figures failures] > 0}] \
+        [regexp -all {miss: in power-on reset: register 1 pin} $output] \
+        [regexp -all {miss: in power-on reset: register 2 pin} $output] \
+        [regexp {miss: SDO2 at \d+ ns is 0.000 V, the reference has 1} $output] \
+        [regexp {miss: after the power-on reset: output} $output]
+} -result {0 1 3 4 1 1}
 
 test garbled {RTL cut off mid-module fails} -body {
     lassign [run_logic garbled [file join $cases logic_garbled.sv] $params] failed figures output

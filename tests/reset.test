@@ -26,16 +26,36 @@ proc run_reset {name netlist} {
     list $failed $figures $output
 }
 
-test gates {a netlist with every flop reset passes its 49 checks} -body {
+test gates {a netlist with every flop reset passes its 140 checks} -body {
     lassign [run_reset gates [file join $cases reset_gates.v]] failed figures
     list $failed $figures
-} -result {0 {checks 49 unknown_outputs 0 wrong_outputs 0}}
+} -result {0 {checks 140 unknown_outputs 0 wrong_outputs 0}}
 
-test unreset-flop {RANGE's flop left without reset is unknown during and after reset} -body {
+# RANGE's flop is unknown through the power-on reset and its release, then
+# keeps the loaded 1 through the brownout and, since SCK going unknown with
+# D equal to Q leaves it at 1, through the host reset.
+test unreset-flop {RANGE's flop left without reset is unknown at power-up and wrong in both resets} -body {
     lassign [run_reset unreset [file join $cases reset_unreset_flop.v]] failed figures output
     list $failed [dict get $figures unknown_outputs] [dict get $figures wrong_outputs] \
-        [regexp -all {note: unknown: output 0 is x} $output]
-} -result {0 5 0 5}
+        [regexp -all {note: unknown: output 0 is x[^\n]* power-on reset} $output] \
+        [regexp -all {note: wrong: output 0 is 1, expected 0, [^\n]*(power-on reset of a loaded word|host reset)} $output]
+} -result {0 6 8 6 8}
+
+test por-ignored {RANGE's flop on RST_N alone is unknown at power-up and wrong after a brownout} -body {
+    lassign [run_reset por_ignored [file join $cases reset_por_ignored.v]] failed figures output
+    list $failed [dict get $figures unknown_outputs] [dict get $figures wrong_outputs] \
+        [regexp -all {note: unknown: output 0 is x[^\n]* power-on reset} $output] \
+        [regexp -all {note: wrong: output 0 is 1, expected 0, [^\n]*power-on reset of a loaded word} $output]
+} -result {0 6 2 6 2}
+
+test no-por-pin {a netlist without POR_N fails} -body {
+    set netlist [file join $scratch no_por_pin.v]
+    fileutil::writeFile $netlist [string map {", POR_N" "" " input POR_N;\n" "" ".B(POR_N)" ".B(RST_N)"} \
+        [fileutil::cat [file join $cases reset_gates.v]]]
+    lassign [run_reset no_por_pin $netlist] failed figures output
+    list $failed $figures [string match "*iverilog failed*" $output] \
+        [regexp {POR_N} [fileutil::cat [file join $scratch no_por_pin compile.log]]]
+} -result {1 {} 1 1}
 
 test missing {a missing netlist fails} -body {
     lassign [run_reset missing [file join $cases no_such_netlist.v]] failed figures output

@@ -14,6 +14,7 @@ module yelcap_ctrl_tb;
 
     // Inputs start unknown, as at power-up.
     logic rst_n = 1'bx;
+    logic por_n = 1'bx;
     logic sck   = 1'bx;
     logic sdi   = 1'bx;
     logic le    = 1'bx;
@@ -28,6 +29,7 @@ module yelcap_ctrl_tb;
 
     yelcap_ctrl dut (
         .RST_N (rst_n),
+        .POR_N (por_n),
         .SCK   (sck),
         .SDI   (sdi),
         .LE    (le),
@@ -53,6 +55,7 @@ module yelcap_ctrl_tb;
 
     yelcap_ctrl first (
         .RST_N (rst_n),
+        .POR_N (por_n),
         .SCK   (first_sck),
         .SDI   (sdi),
         .LE    (le),
@@ -63,6 +66,7 @@ module yelcap_ctrl_tb;
 
     yelcap_ctrl second (
         .RST_N (rst_n),
+        .POR_N (por_n),
         .SCK   (second_sck),
         .SDI   (first_sdo),
         .LE    (le),
@@ -91,6 +95,16 @@ module yelcap_ctrl_tb;
                         what, trim, range, expected_trim, expected_range));
     endtask
 
+    // The reset word in all three registers, SDO high
+    task automatic check_reset(input string what);
+        check_code(NOMINAL, 1'b0, what);
+        check(sdo === 1'b1, $sformatf("%s: SDO is %b", what, sdo));
+        check({first_trim, first_range, first_sdo} === {NOMINAL, 2'b01}
+              && {second_trim, second_range, second_sdo} === {NOMINAL, 2'b01},
+              $sformatf("%s: chain TRIM %b RANGE %b SDO %b and TRIM %b RANGE %b SDO %b", what,
+                        first_trim, first_range, first_sdo, second_trim, second_range, second_sdo));
+    endtask
+
     // The outputs must hold while a word is shifted in.
     bit shifting = 1'b0;
 
@@ -101,7 +115,7 @@ module yelcap_ctrl_tb;
 
     // SDO moves only on a falling edge of SCK, or in reset.
     always @(sdo)
-        if (rst_n === 1'b1 && sck !== 1'b0)
+        if (rst_n === 1'b1 && por_n === 1'b1 && sck !== 1'b0)
             check(1'b0, "SDO moved while SCK was high");
 
     // -----------------------------------------------------------------------
@@ -149,31 +163,28 @@ module yelcap_ctrl_tb;
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // Reset, with SCK, SDI and LE moving
-        #(PERIOD / 10) rst_n = 1'b0;
+        // Power-on reset with every other input unknown, then with SCK,
+        // SDI and LE moving, RST_N unknown and then high
+        #(PERIOD / 10) por_n = 1'b0;
         #(PERIOD / 10);
-        check_code(NOMINAL, 1'b0, "in reset, every input unknown");
-        check(sdo === 1'b1, $sformatf("SDO in reset, every input unknown, is %b", sdo));
+        check_reset("power-on reset, every other input unknown");
         sck = 1'b0;
         sdi = 1'b0;
         le  = 1'b0;
         #(PERIOD / 10);
-        check_code(NOMINAL, 1'b0, "in reset");
-        check(sdo === 1'b1, $sformatf("SDO in reset is %b", sdo));
+        check_reset("power-on reset, RST_N unknown");
         for (int cycle = 0; cycle < 4; cycle++) begin
             sdi = cycle[0];
             le  = cycle[1];
+            if (cycle == 2)
+                rst_n = 1'b1;
             pulse();
-            check_code(NOMINAL, 1'b0, "in reset with SCK running");
-            check(sdo === 1'b1, $sformatf("SDO in reset with SCK running is %b", sdo));
+            check_reset($sformatf("power-on reset with SCK running, RST_N %b", rst_n));
         end
-        le    = 1'b0;
-        #(PERIOD / 2) rst_n = 1'b1;
+        le = 1'b0;
+        #(PERIOD / 2) por_n = 1'b1;
         #(PERIOD / 2);
-        check_code(NOMINAL, 1'b0, "after reset");
-        check(sdo === 1'b1, $sformatf("SDO after reset is %b", sdo));
-        check(first_trim === NOMINAL && second_trim === NOMINAL && first_range === 1'b0
-              && second_range === 1'b0, "chain after reset");
+        check_reset("after the power-on reset");
 
         // A latch with no shift keeps the nominal code.
         latch();
@@ -199,16 +210,15 @@ module yelcap_ctrl_tb;
         shift(6'b000001, previous, 1'b1);
         check_code(5'd31, 1'b1, "shift after the second latch");
 
-        // Reset in the middle of a clock's high phase
+        // Host reset in the middle of a clock's high phase
         #(PERIOD / 4) sck = 1'b1;
         #(PERIOD / 8) rst_n = 1'b0;
         #(PERIOD / 8);
-        check_code(NOMINAL, 1'b0, "reset asserted with SCK high");
-        check(sdo === 1'b1, $sformatf("SDO after the asynchronous reset is %b", sdo));
+        check_reset("reset asserted with SCK high");
         #(PERIOD / 4) sck = 1'b0;
         #(PERIOD / 4) rst_n = 1'b1;
         latch();
-        check_code(NOMINAL, 1'b0, "latch with no shift after a second reset");
+        check_reset("latch with no shift after a second reset");
 
         // Chains: the second register's SCK leads by a quarter period, then
         // lags by a quarter period. The second register's word goes first.
@@ -233,6 +243,41 @@ module yelcap_ctrl_tb;
                                 lag, {second_trim, second_range}, second_word));
             end
         end
+
+        // Power-on reset of the loaded chain in a clock's high phase, with
+        // RST_N high. It is released half a period after SCK falls, clear
+        // of the lagging register's falling edge.
+        #(PERIOD / 4) sck = 1'b1;
+        #(PERIOD / 8) por_n = 1'b0;
+        #(PERIOD / 8);
+        check_reset("power-on reset asserted with SCK high");
+        #(PERIOD / 4) sck = 1'b0;
+        #(PERIOD / 2) por_n = 1'b1;
+        #(PERIOD / 2);
+        check_reset("after a power-on reset of the chain");
+        latch();
+        check_reset("latch with no shift after the power-on reset");
+
+        // The complement of the reset word, then every input unknown and
+        // the host's reset alone
+        shift(6'b011111, 6'b000000, 1'b0);
+        latch();
+        check_code(5'd15, 1'b1, "complement of the reset word");
+        {rst_n, por_n, sck, sdi, le} = 'x;
+        #(PERIOD / 2) rst_n = 1'b0;
+        #(PERIOD / 10);
+        check_reset("host reset, every other input unknown");
+        por_n = 1'b1;
+        #(PERIOD / 10);
+        check_reset("host reset, POR_N high");
+        sck = 1'b0;
+        sdi = 1'b0;
+        le  = 1'b0;
+        #(PERIOD / 2) rst_n = 1'b1;
+        #(PERIOD / 2);
+        check_reset("after the host reset");
+        latch();
+        check_reset("latch with no shift after the host reset");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)

@@ -5,13 +5,13 @@ K {}
 V {}
 S {}
 E {}
-L 4 40 -650 1640 -650 {}
-L 4 40 -720 1640 -720 {}
-T {yelcap_bias.sch  Constant-gm bias with start-up} 40 -705 0 0 0.5 0.5 {}
+L 4 40 -650 2440 -650 {}
+L 4 40 -720 2440 -720 {}
+T {yelcap_bias.sch  Constant-gm bias with start-up and enable} 40 -705 0 0 0.5 0.5 {}
 T {start-up} 160 -600 0 0 0.3 0.3 {}
 T {constant-gm core} 620 -600 0 0 0.3 0.3 {}
 T {bias line loads} 1240 -600 0 0 0.3 0.3 {}
-T {Start-up pull-up under 1 uA, held at L=8
+T {Start-up pull-up under 1 uA, off with EN low. L=8
 because the L=20 bin fails its model check at ss.} 230 -480 0 0 0.2 0.2 {}
 T {Sense at twice the diode W/L, so it
 overpowers MS1 once biased.} 230 -150 0 0 0.2 0.2 {}
@@ -72,8 +72,15 @@ N 1020 -150 1020 -130 {lab=NS}
 N 1340 -240 1400 -240 {lab=VBN}
 N 1400 -240 1520 -240 {lab=VBN}
 N 1400 -240 1400 -210 {lab=VBN}
+N 1700 -400 1760 -400 {lab=EN}
+N 1760 -450 1760 -400 {lab=EN}
+N 1760 -400 1760 -360 {lab=EN}
+N 1800 -420 1800 -400 {lab=EN_N}
+N 1800 -400 1800 -390 {lab=EN_N}
+N 1800 -400 1840 -400 {lab=EN_N}
 C {devices/iopin.sym} 140 -520 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} 140 -60 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 1700 -400 0 0 {name=p5 lab=EN}
 C {devices/opin.sym} 1520 -340 0 0 {name=p3 lab=VBP}
 C {devices/opin.sym} 1520 -240 0 0 {name=p4 lab=VBN}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -420 0 0 {name=MS1
@@ -90,7 +97,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -420 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -420 0 0 {name=l1 sig_type=std_logic lab=EN_N}
 C {devices/lab_pin.sym} 220 -420 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MS2
 L=1
@@ -203,3 +210,103 @@ C {devices/lab_pin.sym} 1340 -240 0 0 {name=l17 sig_type=std_logic lab=VBN}
 C {devices/capa.sym} 1400 -180 0 0 {name=Cw_vbn
 m=1
 value=50f}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -450 0 0 {name=MIP
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 -480 0 1 {name=l101 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1800 -450 0 1 {name=l102 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -360 0 0 {name=MIN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 -360 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 -400 0 1 {name=l105 sig_type=std_logic lab=EN_N}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -450 0 0 {name=MXP
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -450 0 0 {name=l106 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2000 -480 0 1 {name=l107 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2000 -450 0 1 {name=l108 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2000 -420 0 1 {name=l109 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -200 0 0 {name=MXN
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -200 0 0 {name=l110 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 2000 -230 0 1 {name=l111 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2000 -200 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 -170 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -80 0 0 {name=MS4
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -80 0 0 {name=l114 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 2000 -110 0 1 {name=l115 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 2000 -80 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 -50 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {enable} 1700 -600 0 0 0.3 0.3 {}
+T {Local EN_N on VIN for MS1, MS4 and MXN.
+L=0.5 holds its leakage to nanoamps with
+EN low. Its load is about 40 fF of gates.} 1700 -290 0 0 0.2 0.2 {}
+T {Holds VBP at VIN with EN low. Minimum W
+adds 0.4 fF to VBP, and L=1 keeps its off
+leakage to ppm of the bias current at
+fast_hot.} 2080 -490 0 0 0.2 0.2 {}
+T {Holds VBN at VSS with EN low, sized
+as MXP for 0.5 fF on VBN.} 2080 -220 0 0 0.2 0.2 {}
+T {Holds SU low with EN low, so that MS3
+cannot inject. Off with EN high, and its
+leakage is far below the pull-up of MS1.} 2080 -100 0 0 0.2 0.2 {}

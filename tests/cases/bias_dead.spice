@@ -15,7 +15,7 @@
 * state, NS = 0.3 V, while the transient starts from zero current and stays
 * there in both cases. The 20% rule then withholds both figures.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Bbranch  VSS  NS   I = 30u * min(1, 2 * (V(VBN) / 0.55) * (V(VBN) / 0.55))
 Rs       NS   VSS  10k
 Cs       NS   VSS  100p
@@ -23,6 +23,11 @@ Gmirror  VSS  VBN  NS   VSS  {1u / 0.3}
 Rbn      VBN  VSS  550k
 Rbp      VBP  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

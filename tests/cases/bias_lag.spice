@@ -19,13 +19,18 @@
 * overshoot, so the first entry is also the last, and bias_ringing tells
 * them apart.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Gbranch  VSS  NS   VIN  VSS  {30u / 1.8}
 Rs       NS   VSS  10k
 Cs       NS   VSS  100p
 Rbp      VBP  VSS  1meg
 Rbn      VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

@@ -20,7 +20,7 @@
 * A bench that took the first entry would read 1.131 us. The ramped case is
 * left to bias_lag, so its figure is not checked here.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Etarget  target  VSS     VIN  VSS  {1/6}
 Rdamp    target  coil    2k
 Lring    coil    NS      1m
@@ -28,6 +28,11 @@ Cs       NS      VSS     250p
 Rbp      VBP     VSS     1meg
 Rbn      VBN     VSS     1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

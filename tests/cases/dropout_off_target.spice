@@ -8,10 +8,15 @@
 * The output sits at 1.0 V, outside 3% of 1.2 V at 1.8 V in, so the bench must
 * print no dropout figure even though the 2% point is still found.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

@@ -17,10 +17,15 @@
 * function_offset holds the same rail 12 mV high, which puts the worst
 * error in the 100 uA window instead.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg
@@ -32,7 +37,7 @@ Rpass  set  VOUT  1.5
 .ends yelcap_pass
 
 * Register held at its reset word, SDO low
-.subckt yelcap_ctrl VIN VSS RST_N SCK SDI LE SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
+.subckt yelcap_ctrl LE POR_N RANGE RST_N SCK SDI SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS VIN
 Rtrim0  TRIM0  VSS  1k
 Rtrim1  TRIM1  VSS  1k
 Rtrim2  TRIM2  VSS  1k

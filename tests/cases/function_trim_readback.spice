@@ -46,10 +46,15 @@
 * bench that took half the supply as its threshold would read TRIM1 right
 * and give 5.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Eamp  VG  VSS  VREF  VFB  1000
@@ -76,7 +81,7 @@ Scode x     VFB  VSS  TRIM4  low_code
 * Register that loads code 0 at the first latch and code 16 at the second,
 * with SDO and TRIM1 as described above, in the port order of the flow's
 * routed netlist (VIN on its VDD)
-.subckt yelcap_ctrl LE RANGE RST_N SCK SDI SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS VIN
+.subckt yelcap_ctrl LE POR_N RANGE RST_N SCK SDI SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS VIN
 Vtrim4  TRIM4  VSS  pwl(0 1.8 20.702u 1.8 20.704u 0 27.702u 0 27.704u 1.8)
 Vsdo    SDO    VSS  pwl(0 1.8 20.1u 1.8 20.102u 0 27.25u 0 27.252u 1.8 33.2u 1.8 33.202u 0)
 Vtrim1  TRIM1  VSS  0.4

@@ -8,6 +8,7 @@
 
 module yelcap_ctrl (
     input  logic       RST_N,
+    input  logic       POR_N,
     input  logic       SCK,
     input  logic       SDI,
     input  logic       LE,
@@ -20,21 +21,24 @@ module yelcap_ctrl (
 
     logic [5:0] shift;
     logic [5:0] shadow;
+    logic       reset_n;
 
-    always_ff @(posedge SCK or negedge RST_N)
-        if (!RST_N)
+    assign reset_n = RST_N & POR_N;
+
+    always_ff @(posedge SCK or negedge reset_n)
+        if (!reset_n)
             shift <= 6'b000000;
         else if (!LE)
             shift <= {shift[4:0], SDI};
 
-    always_ff @(posedge SCK or negedge RST_N)
-        if (!RST_N)
+    always_ff @(posedge SCK or negedge reset_n)
+        if (!reset_n)
             shadow <= NOMINAL;
         else if (LE)
             shadow <= shift;
 
-    always_ff @(negedge SCK or negedge RST_N)
-        if (!RST_N)
+    always_ff @(negedge SCK or negedge reset_n)
+        if (!reset_n)
             SDO <= 1'b0;
         else
             SDO <= shift[5];

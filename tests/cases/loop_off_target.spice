@@ -14,10 +14,15 @@
 *                   = 2.52 mA - 1 mA - 2.5 A/V x (VOUT/3 - 0.6 V)
 *   output        VOUT = 1.5015 V / 0.8346                         = 1.799 V
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Vrest  rest  VSS   1.0

@@ -31,10 +31,15 @@
 *   standing 10.03 mA = 10 mA load + 1.2 V / 120k + 1.2 V / 60k, so VOUT is
 *   1.2 V exactly.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Vrest  rest   VSS   1.0

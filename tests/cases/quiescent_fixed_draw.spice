@@ -13,11 +13,16 @@
 *   total                                                           = 80 uA
 * Leaving out the divider would read 60 uA, and a sign error -80 uA.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Ibias  VIN  VSS  15u
 Rbp    VBP  VSS  1meg
 Rbn    VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Iea  VIN  VSS  40u

@@ -9,11 +9,16 @@
 * The cells of quiescent_fixed_draw with the output held at 1.0 V, outside
 * the 2% band, so the bench withholds the current.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Ibias  VIN  VSS  15u
 Rbp    VBP  VSS  1meg
 Rbn    VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Iea  VIN  VSS  40u

@@ -18,10 +18,15 @@
 *   back            57 us - 1.9 us x 10.667 / 20 = 55.9867 us, 0.9867 us after the edge
 * The worse excursion and recovery now come from the lowering edge.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

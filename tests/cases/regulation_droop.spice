@@ -25,10 +25,15 @@
 *   headroom        PA - 0.1 V - VG = 1.3 - 0.1 - 0.99520           = 204.8 mV
 * The margin read at 100 uA would be 545.2 mV.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Vrest  rest  VSS   1.0

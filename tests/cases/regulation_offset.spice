@@ -24,10 +24,15 @@
 *   no load         VOUT = 0.608 V / (0.5 S + 1 / 60k) = 1.21596 V  = +1.330%
 * A bench that read the error at 10 mA alone would give 0.337%.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Vrest    rest     VSS   1.0

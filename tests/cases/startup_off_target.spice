@@ -9,10 +9,15 @@
 * The lag of startup_lag with the target at 5/9 of VIN, so the output
 * settles at 1.0 V and the bench gives no settling time.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* Supervisor released, VG left to the EA
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Rg  VG  VSS  1meg

@@ -8,7 +8,7 @@ DRAWN    := yelcap_ea yelcap_pass yelcap_segment yelcap_div yelcap_ctrl
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change enable power
+BENCHES  := function regulation dropout loop nulling loadstep psrr startup quiescent bias trim range_change por_ramp por enable power
 XSCHEMRC := xschem/xschemrc
 JOBS     ?= $(shell nproc)
 CHECKS   := check-measures check-straps check-poles check-gm1 check-trim check-reset check-logic check-rtl

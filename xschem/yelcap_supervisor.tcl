@@ -27,6 +27,7 @@ set inv1_pl        0.5
 set pullup_w       1
 set pullup_l       0.35
 set hold_w         4.5
+set por_wire       20f
 
 # Unit resistance at tt, kOhm
 set unit_kohm [expr {round(($unit_l + 0.247) * 317.4
@@ -227,6 +228,13 @@ if {$hold_w > 0} {
         "couple from VIN on a 10 us ramp, where" \
         "MN3 is still off. Bottom plate on VSS."
 }
+
+# Route to the register, until the cell is drawn
+set wire_x [expr {$x + 260}]
+emit "C {devices/capa.sym} $wire_x -560 0 0 {name=Cw_por\nm=1\nvalue=$por_wire}"
+label $wire_x -590 POR_N 1
+label $wire_x -530 VSS 1
+note [expr {$x + 320}] -570 "wire load, POR_N across" "the macro to the register"
 
 # ---------------------------------------------------------------------------
 # Enable and VG pull-up

@@ -20,7 +20,8 @@ Xdec  vout 0 core_decap
 
 * EN tied to VIN, and the register pins behind 1 kOhm with 2 ns edges.
 * RST_N is held low through the ramp and released at 11 us, as a host may
-* still do beside the supervisor. Each load shifts a word in on six rising
+* still do beside the supervisor; with the supervisor RST_N may also be tied
+* high, as the power bench ties it. Each load shifts a word in on six rising
 * SCK edges 100 ns apart and latches it on a seventh inside LE: code 0 at
 * 20 us, code 13 at 27 us, code 16 in the high range at 33 us and the
 * nominal word at 50 us. Six more edges at 51 us, with no latch, shift the

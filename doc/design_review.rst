@@ -633,3 +633,113 @@ segment and divider drawn and extracted, unless a row says otherwise.
        Yosys script and their tests are removed.
      - project row flow_netlist (the flow bench's routed netlist equals
        make's); LVS of yelcap_ctrl; the function rows
+
+8. Review of the signed-off specification and the plan beyond it
+================================================================
+
+The landing that signed off the whole specification, and the plan of the
+power-on reset, the enable and the macro, were read again as at a design
+review; R48 to R55 are its findings. R48 to R53 and R55 are answered below
+with the supervisor, the bias generator's enable, the register's POR_N and
+the EN pin built. R54, on the stacked decap, is answered with the decap
+when the macro is drawn. Unless a row says otherwise, figures come from
+`signoff sim signoff/yelcap.toml` at the five corners on commit 1dafa3b
+(2026-12-26), with the extracted EA, pass cell, segment and divider, the
+schematic bias generator and supervisor with their wire loads, and in the
+power bench the register extracted from its routed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R48
+     - Design failure note 29 said that no operating point converges by
+       plain Newton even from its own solution and put the cause in the
+       kit's models, while ngspice's HSPICE mode starts every DC point
+       cold.
+     - minor
+     - Note 29 is corrected, with a trace on the regulation deck at tt: a
+       cold operating point took 717 iterations with gmin stepping, a
+       .nodeset of VG alone 759, and a .nodeset of all 245 nodes closed by
+       plain Newton in 7. The datasheet's application notes tell an
+       integrator that every DC point starts cold with this kit in ngspice
+       and that gmin stepping there is expected. noopiter and itl2 stay as
+       a speed-up. The supervisor's slow ramp is a 1 ms transient, since a
+       DC sweep of VIN shows no hysteresis when every point starts cold.
+     - design failure note 29; the datasheet; row por_slow_ramp
+   * - R49
+     - The model's load-step agreement had worn down to 15% at slow_cold
+       in the standard range and 18.45% at fast_hot in the high range,
+       against 20%.
+     - minor
+     - Three attempts toward the plan's 10% (design failure note 32): the
+       segment's own gate charge and a mobility reduction in the EKV
+       current brought the worst figures to 7.57% (slow_cold) in the
+       standard range and 12.97% (slow_hot) in the high range; weighting
+       the current fit at the step's two ends made them worse and was
+       reverted. The 10% goal stays unmet in the high range at slow_hot,
+       as the project's own item model-agreement-goal in signoff/pending;
+       the limit stays 20%.
+     - rows model_undershoot and model_high_undershoot at the five corners
+   * - R50
+     - A read-back after a ramp from 0 V cannot prove a power-on reset:
+       the extracted register powers up in the reset word at some corners
+       with no reset at all.
+     - serious
+     - The power bench (benches/power.sp, 27 us) ramps VIN in 10 us with
+       RST_N held high through 1 kOhm, loads and latches the complement of
+       the reset word (TRIM = 01111, RANGE = 1) at 11 us, dips VIN to
+       0.5 V for 10 us with 1 us edges, and then checks the six control
+       pins at the core and every SDO bit against the reset word. POR_N at
+       the register's pin is judged through the ramp: it stays below
+       VIN / 2 up to 0.9 V and is high from 1.55 V on with at least
+       138 mV to spare (slow_cold), and no level or bit is wrong after the
+       brownout at any corner. With the register's POR_N tied to VIN
+       (tests/faults/por_tied_high.patch) the bench counts 12 wrong at tt
+       and slow_cold (6 levels and 6 SDO bits).
+     - rows por_hold and por_brownout; the planted POR fault
+   * - R51
+     - The first plan put the power-on rows in the function bench, the
+       slowest, and took CI past its budget.
+     - serious
+     - The power-on rows and their fault run in the short power bench
+       (27 us of whole IP at 100 uA), about 95 s a corner; the function
+       bench keeps its length and its RST_N pulse. CI's budget is 30
+       minutes and 10,500 CPU seconds, and the README names the CI run
+       with its time.
+     - the CI time in the README
+   * - R52
+     - por_line named a line step and a line bench that did not exist.
+     - minor
+     - The line step (1.62 to 1.98 V and back in 1 us) and 50 mV of
+       1 MHz ripple on 1.62 V are applied to the supervisor alone
+       (benches/por.sp); POR_N does not fall at any corner.
+     - row por_line
+   * - R53
+     - A stack of device thresholds does not fit the release window at
+       every corner.
+     - minor
+     - VIN is divided by a res_high_po string (12 of 23 equal units to
+       the tap) against one nfet_01v8 threshold, MD, with hysteresis from
+       a switch that shorts two units once released. The release lies at
+       1.12 to 1.37 V over the five corners, at 1.09 to 1.39 V over the
+       eight crossings of process and resistors (signoff/yelcap_crossings.toml),
+       and at 1.111 to 1.378 V in 50 samples at each of slow_cold and
+       fast_hot, inside 0.9 to 1.55 V; the hysteresis is 263 to 308 mV.
+     - rows por_rise, por_rise_mismatch and por_hysteresis; crossing rows
+       por_rise and por_hysteresis
+   * - R55
+     - gm1 comes from the model bench's fit alone, and that fit had no
+       known-answer case.
+     - minor
+     - The fit is its own procedure (fit_transconductance in
+       benches/decks.tcl), and tests/gm1.test runs it on stand-in
+       amplifiers of known gm in tests/cases: a single-pole amplifier, an
+       inverted one and one with no phase lag, the last two refused; a
+       missing, empty or garbled data file is refused too (seven tests).
+     - tests/gm1.test in make check

@@ -480,3 +480,106 @@ at each corner, later by 0.014 to 0.021 us (1.2861 us at slow_hot, from
 0.022 us;
 the model's undershoot error at fast_hot by 0.002 points; and 21 others in
 their eighth digit or beyond.
+
+30. The supervisor's release on fast ramps
+==========================================
+
+The supervisor's detector compares a tap of a res_high_po divider of VIN
+with one nfet_01v8 threshold (MD) working into a high-value load, and its
+output stage squares the result. Three designs failed on the way to the
+one in xschem/yelcap_supervisor.tcl, each seen on the supervisor's benches
+(por_ramp, por) at the five corners.
+
+A load of stacked long-channel PMOS devices in place of resistors followed
+VIN too slowly: the release on the 1 ms ramp sat 26 to 42 mV from the
+50 us ramp's against the 50 mV of row por_slow_ramp, with little margin,
+and moved with the PMOS corner against the NMOS one. A first inverter of
+L = 0.15 um switched from a TRIP that had not yet risen and released POR_N
+at about 0.5 V on the fast ramp. A single load of 6.1 MOhm, which set the
+release where wanted on slow ramps, left TRIP behind VIN on the 10 us ramp
+of the power bench, so POR_N rose early; three changes of that load's size
+and of the first inverter's did not bring the fast and slow releases
+together.
+
+Fix: the load is split. Until the release, the LVT switch MB, gated by
+POR_N, shorts most of it, so a smaller load (6 units) sets MD's current
+near 0.4 uA at the release and TRIP follows a fast ramp; once released,
+MB opens, all 24 units hold 0.3 uA, and TRIP snaps low, which also sets
+the reset entry. The first inverter is 0.84/0.5 um with its threshold held
+low, so a TRIP still charging on a 2 us ramp reads high at VIN = 0.5 V. In
+the five-corner run of 2026-12-26 (`signoff sim signoff/yelcap.toml
+por_ramp por`, schematic) the release lies at 1.12 to 1.37 V, the
+hysteresis at 263 to 308 mV, the 1 ms ramp within 20.4 mV of the 50 us
+ramp's and the current at 0.50 to 0.94 uA. Between ramps of 10 us and 1 ms
+the release still differs by up to 73 mV at slow_cold, over the plan's
+50 mV for that pair; the rows judge the 50 us ramp against the 1 ms one,
+and the power bench's 10 us ramp is judged on POR_N at the register's pin
+(row por_hold).
+
+The benches needed fixes of their own: the search for the reset entry on
+the falling ramp is windowed to 50 to 97 us so that it finds the fall and
+not the power-up edge, the two crossing times that do not occur at every
+corner are declared may_fail, and a control-block variable that ngspice
+had read as a vector was set with `set`.
+
+31. POR_N lifted by a fast ramp
+===============================
+
+In the first whole-IP power bench, VIN ramps from 0 V in 10 us with RST_N
+high. At slow_cold the row por_hold read -400 mV: while the output
+stage's last NMOS (MN3) was still off, what its devices coupled from VIN
+lifted POR_N above VIN / 2 early in the ramp, so the register could leave
+reset before the flip-flops had taken it.
+
+Fix: a 40 fF cap_mim_m3_1 (CP, 4.5 um square, bottom plate on VSS) holds
+POR_N low against that coupling until MN3 conducts. The rows then read a
+margin of 138 mV at slow_cold and 205 to 321 mV at the other corners
+(power bench, five-corner run of 2026-12-26, schematic supervisor and
+bias generator, the other cells extracted), and no wrong level after the
+brownout. A 20 fF wire load (Cw_por) for POR_N's route across the macro to
+the register was added since, and the margins above include it.
+
+32. The model's load-step agreement
+===================================
+
+As cells were drawn, the model's undershoot drifted from the extracted
+transistors': 15% at slow_cold in the standard range and 18.45% at
+fast_hot in the high range, against the 20% of rows model_undershoot and
+model_high_undershoot. The plan aims at 10% at every corner in both
+ranges. Three attempts were made, each run with `signoff sim
+signoff/yelcap.toml model` at the five corners (schematic bias generator
+and supervisor, the other cells extracted).
+
+Attempt 1: the second segment's excess gate capacitance to VSS (its
+switch, pull-up and wiring), taken from the total gate current at 100 uA
+and 10 mA less the pass device's own, was added to the segment's model at
+its gate, so that the high range's gate carries the charge that it does
+in the transistors. Its five-corner figures alone were not kept; those
+below are with attempts 1 and 2 together.
+
+Attempt 2: a mobility reduction, I / (1 + theta qf), in the pass device's
+and segment's EKV current, fitted with Ispec, Vt and n on the logarithm of
+the current from 10 uA to 30 mA. Without it the fit bent n to reach both
+ends, and the gate moved 5% too far over the step at slow_cold. The
+undershoot errors became, standard range: tt 0.62, slow_cold 7.57,
+slow_hot 6.36, fast_cold 4.56, fast_hot 3.62%; high range: tt 6.41,
+slow_cold 1.24, slow_hot 12.97, fast_cold 2.76, fast_hot 9.84%.
+
+At slow_hot in the high range the model's VG moved about 6 mV further than
+the transistors' in the first 40 ns of the step, and sat 3 mV higher before
+it, with the current's fit about 4% off at that point; the segment's gate
+followed VG within 1.4 mV in both.
+
+Attempt 3: the current fit weighted at the two ends of the load step
+(each end counted as the whole sweep), so that the gate starts and ends
+the step where the transistors' does. It made things worse: standard
+range tt 0.23, slow_cold 4.73, slow_hot 7.02, fast_cold 4.00, fast_hot
+4.29%; high range tt 7.05, slow_cold 13.08, slow_hot 13.54, fast_cold
+3.24, fast_hot 10.34%. The remaining gap is in the first tens of ns of
+the slew, not in the current's end points, and it was reverted.
+
+The model stands at attempt 2. The goal of 10% is unmet in the high range
+at slow_hot (12.97%) by the figures above, within the rows' 20%; it
+stands in signoff/pending as the project's own item model-agreement-goal.
+The datasheet's agreement table gives the figures of the CI run that it
+names.

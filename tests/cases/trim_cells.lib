@@ -14,10 +14,15 @@
 * which falls by about 2.4 mV from no load to 10 mA. offset and tempco are
 * parameters of the test.
 
-.subckt yelcap_bias VIN VSS VBP VBN
+.subckt yelcap_bias VIN VSS EN VBP VBN
 Rbp  VBP  VSS  1meg
 Rbn  VBN  VSS  1meg
 .ends yelcap_bias
+
+* The supervisor's POR_N held at VIN; its VG pull-up is left out
+.subckt yelcap_supervisor VIN VSS EN VG POR_N
+Rpor  POR_N  VIN  1meg
+.ends yelcap_supervisor
 
 .subckt yelcap_ea VIN VSS VBP VBN VREF VFB VOUT VG
 Bamp  VG  VSS  V = 2 * V(VREF) + 1000 * (V(VREF) - V(VFB))

@@ -165,10 +165,10 @@ poles: $(MODEL) netlists layout
 	   done; } > doc/poles.rst
 	@cat doc/poles.rst
 
-# Known-answer tests of the bench measurements, the trim bench, the strap
-# calculation, the pole calculator, the register's reset test and logic
-# bench, and the register's RTL bench, each its own target so that make -j runs them
-# side by side
+# Known-answer tests of the bench measurements, the trim bench, the model
+# bench's gm1 fit, the strap calculation, the pole calculator, the
+# register's reset test and logic bench, and the register's RTL bench, each
+# its own target so that make -j runs them side by side
 check: $(CHECKS)
 
 check-measures:

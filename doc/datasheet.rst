@@ -30,12 +30,19 @@ second pass device of the same size for loads from 200 uA to 20 mA. The
 register resets to the untrimmed standard part, code 16 in the standard
 range.
 
+A supervisor inside the IP holds the register in reset while VIN ramps up
+and after a brownout, so the part needs no power-up sequence and RST_N may
+be tied high. The EN pin turns the regulator off: with EN low the bias
+generator's start-up is cut and its lines are pulled to the rails, a small
+PMOS holds the pass devices' gate at VIN, and the divider and standing load
+discharge the output, while the register keeps its word.
+
 2. Features
 ===========
 
 The figures below are the worst over the five corners, on the extracted EA,
-pass cell, second segment and divider with the schematic bias generator,
-from the CI run named in section 5.
+pass cell, second segment and divider with the schematic bias generator
+and supervisor, from the CI run named in section 5.
 
 - 1.2 V from 1.62 to 1.98 V, 100 uA to 10 mA in the standard range and
   200 uA to 20 mA in the high range, -40 to 105 C
@@ -54,8 +61,15 @@ from the CI run named in section 5.
 - Dropout of 160 mV at 10 mA and 168 mV at 20 mA at the slow hot corner
 - Range change under load with at most 45 mV of excursion at 10 mA
 - Serial register with SDO for a chain, reset to the untrimmed standard part
+- Power-on reset inside the IP, releasing at 1.12 to 1.37 V with at least
+  263 mV of hysteresis (1.11 to 1.38 V in 50 mismatch samples at each of
+  slow_cold and fast_hot); no power-up sequence
+- EN pin: at most 1.8 uA with EN low (0.64 uA at tt), the output within 2%
+  at most 2.5 us after EN rises and below 0.12 V at most 2.4 us after it
+  falls
 - Views: xschem schematics, SPICE netlists, Magic layout scripts with
-  extracted netlists for every analog leaf but the bias generator,
+  extracted netlists for every analog leaf but the bias generator and the
+  supervisor,
   SystemVerilog RTL with its routed layout and netlists from the kit's
   stock OpenROAD flow, a Verilog-A model fitted at each corner with the
   trim and range inputs, and a pole calculator
@@ -63,8 +77,8 @@ from the CI run named in section 5.
 3. Pins and register
 ====================
 
-The top level, spice/yelcap.spice, has nine pins. The register's pins swing
-between VSS and VIN.
+The top level, spice/yelcap.spice, has ten pins. EN and the register's
+pins swing between VSS and VIN.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +100,16 @@ between VSS and VIN.
    * - VSS
      - ground
      - Ground and substrate.
+   * - EN
+     - input
+     - Enable, active high. Low turns the regulator off and discharges
+       VOUT; the register keeps its word. It has no pull of its own: drive
+       it, or tie it to VIN where the part is always on.
    * - RST_N
      - input
-     - Asynchronous reset, active low. Sets TRIM = 16 and RANGE = 0. Must be
-       held low until VIN has reached 1.62 V.
+     - Asynchronous reset, active low. Sets TRIM = 16 and RANGE = 0. May be
+       tied high: the power-on reset inside the IP sets the same word while
+       VIN ramps up and after a brownout.
    * - SCK
      - input
      - Serial clock, up to 10 MHz. Data are taken on its rising edge.
@@ -193,7 +213,114 @@ as the next register of a chain sees SDO change. RST_N is asynchronous: it
 may be asserted at any time, and is released while SCK is idle, at least one
 SCK period before the first rising edge (the SDC takes it as a false path).
 TRIM and RANGE are static controls of the analog core; the core settles on
-a new word within microseconds (section 10).
+a new word within microseconds (section 10). The supervisor's POR_N is a
+second asynchronous reset of the register, combined with RST_N (the SDC
+takes it as a false path too).
+
+3.2 Power-on reset and enable
+-----------------------------
+
+The supervisor (yelcap_supervisor) compares VIN, divided by a res_high_po
+string, with one nfet_01v8 threshold, and holds POR_N low until VIN has
+risen through V_rise; POR_N falls again when VIN falls through V_fall. No
+sequence is needed at power-up: the register takes its reset word while
+VIN ramps, with RST_N high or low, and the loop starts from the bias
+generator's start-up. EN may be tied to VIN, so that it rises with VIN (the
+power and function benches), or be raised later (the enable bench).
+
+The figures below are on the schematic supervisor and bias generator with
+their wire loads, the other analog leaves extracted, from `signoff sim
+signoff/yelcap.toml por_ramp por enable power --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot` on commit 1dafa3b (2026-12-26),
+the same benches and rows as the CI run of section 5. V_rise and V_fall come
+from a ramp of VIN from 0 to 1.98 V in 50 us and back, the slow ramp from
+0 to 1.98 V in 1 ms; POR_N at the register's pin from the power bench's
+10 us ramp at the corner's supply, with the register extracted. The enable
+bench runs the core at the corner's supply with EN switched through 10 kOhm
+with a 10 ns edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - V_rise, 50 us ramp (V)
+     - 1.247
+     - 1.370
+     - 1.177
+     - 1.310
+     - 1.122
+   * - V_fall (V)
+     - 0.966
+     - 1.080
+     - 0.869
+     - 1.047
+     - 0.853
+   * - Hysteresis (mV)
+     - 281
+     - 289
+     - 308
+     - 263
+     - 269
+   * - V_rise, 1 ms ramp (V)
+     - 1.234
+     - 1.349
+     - 1.162
+     - 1.297
+     - 1.112
+   * - POR_N release at the register, 10 us ramp (V)
+     - 1.285
+     - 1.412
+     - 1.221
+     - 1.344
+     - 1.156
+   * - Supervisor current, EN high or low (uA)
+     - 0.64
+     - 0.54
+     - 0.50
+     - 0.82
+     - 0.94
+   * - Shutdown current, EN low, no load (uA)
+     - 0.64
+     - 0.54
+     - 0.52
+     - 0.83
+     - 1.77
+   * - Start-up from EN to 2%, 100 uA (us)
+     - 1.36
+     - 2.27
+     - 1.73
+     - 1.06
+     - 0.93
+   * - Start-up from EN to 2%, 10 mA (us)
+     - 1.53
+     - 2.47
+     - 1.99
+     - 1.16
+     - 1.08
+   * - Shutdown entry to 0.12 V, 100 uA (us)
+     - 2.02
+     - 2.35
+     - 2.38
+     - 1.67
+     - 1.74
+
+In 50 mismatch samples at each of slow_cold and fast_hot, V_rise lies at
+1.111 to 1.378 V. The start-up from EN peaks at 1.1995 V at most, and that
+from the specification's 10 us VIN ramp at 1.2223 V (1.2247 V in the high
+range), under the 1.26 V of rows en_startup_peak, startup_peak and
+high_startup_peak. POR_N did not fall for a VIN step from 1.62 to 1.98 V and
+back in 1 us, nor for 50 mV of 1 MHz ripple on 1.62 V (row por_line). A
+brownout to 0.5 V for 10 us brings every control output and every SDO bit
+back to the reset word at every corner (row por_brownout). Between VIN
+ramps of 10 us and 1 ms, V_rise moves by up to 73 mV at slow_cold (design
+failure note 30); the rows judge the 50 us ramp against the 1 ms one, within
+50 mV.
 
 4. Block diagram
 ================
@@ -220,6 +347,19 @@ as static levels, and the register sets them.
                        │                  └────────┬─────────┘
           VSS ─────────┴───────────────────────────┴────────────────────
 
+The supervisor and the enable sit beside the loop:
+
+::
+
+          VIN ──────┬─────────────────────────────────────────────
+               ┌────┴──────────────┐
+          EN ─►│ yelcap_supervisor ├── VG ──► pass gates held at VIN with EN low
+               │ VIN detector with ├── POR_N ─► yelcap_ctrl, reset with RST_N
+               │ hysteresis, EN's  │
+               │ complement        │  EN ───► yelcap_bias: start-up cut,
+               └────┬──────────────┘          VBP to VIN, VBN to VSS
+          VSS ──────┴─────────────────────────────────────────────
+
 .. list-table::
    :header-rows: 1
    :widths: 16 28 56
@@ -228,9 +368,16 @@ as static levels, and the register sets them.
      - Ports
      - Contents
    * - yelcap_bias
-     - VIN VSS VBP VBN
+     - VIN VSS EN VBP VBN
      - Beta-multiplier current generator with a res_high_po source resistor
-       and a start-up injector. Schematic only.
+       and a start-up injector. With EN low the start-up is cut and switches
+       hold VBP at VIN and VBN at VSS. Schematic only.
+   * - yelcap_supervisor
+     - VIN VSS EN VG POR_N
+     - VIN divided by 23 res_high_po units against one nfet_01v8 threshold,
+       with hysteresis, a split load and a CMOS output on VIN driving POR_N;
+       EN's complement; a 1/0.35 um PMOS that holds VG at VIN with EN low.
+       Schematic only, written by xschem/yelcap_supervisor.tcl.
    * - yelcap_ea
      - VIN VSS VBP VBN VREF VFB VOUT VG
      - lvt PMOS pair of 100/1 a side, 27 uA tail, folded cascode with a
@@ -254,11 +401,12 @@ as static levels, and the register sets them.
        load of about 36 kOhm. Its VOUT is the core's VSENSE, a line of its
        own to the VOUT pin. Drawn, 275.33 x 98.97 um.
    * - yelcap_ctrl
-     - LE RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN)
+     - LE POR_N RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN)
      - SystemVerilog register (rtl/yelcap_ctrl.sv) placed and routed by the
-       kit's stock OpenROAD flow on sky130_fd_sc_hd: 57 cells (13
-       flip-flops, 12 multiplexers, 10 port buffers, 3 clock buffers, 3
-       other gates and 16 taps), 43.5 um square, simulated extracted.
+       kit's stock OpenROAD flow on sky130_fd_sc_hd: 59 cells (13
+       flip-flops, 12 multiplexers, 12 buffers, 11 of them delay buffers,
+       3 clock buffers, 3 other gates and 16 taps), 43.8 um square,
+       simulated extracted.
 
 5. Electrical characteristics
 =============================
@@ -270,15 +418,17 @@ The table below lists every row of the sign-off with its minimum, typical
 with the kit's high resistor and capacitor corners at the slow ones and the
 low ones at the fast ones. Every figure simulates the extracted yelcap_ea,
 yelcap_pass, yelcap_segment and yelcap_div with their wiring capacitance,
-together with the schematic bias generator with its estimated wire loads,
-and the whole-IP rows add the register extracted from the stock flow's
+together with the schematic bias generator and supervisor with their
+estimated wire loads, and the whole-IP rows add the register extracted from the stock flow's
 routed layout, with its cells' junctions and its wiring capacitance. The benches feed VIN through 0.5 Ohm and VREF through
 2 kOhm, and put the layout's strap allowance of 0.5 Ohm at the VIN and VOUT
 pins. The core's benches sense the output at the pin, so the strap's drop
 lies inside the loop; the whole-IP bench puts the allowance outside the
 IP's pin, so its settled error at 10 mA carries 0.42% of strap drop. The
 sign-off's values file marks these runs "schematic" because the bias
-generator is not drawn. The model rows compare the Verilog-A model with the
+generator and the supervisor are not drawn. Every bench ties EN to VIN
+through its source resistance, 10 kOhm on the core and 1 kOhm on the whole
+IP, except the enable bench, which switches it. The model rows compare the Verilog-A model with the
 same cells. Rows marked "high range" run with RANGE = 1 and the loads
 doubled.
 
@@ -369,7 +519,7 @@ The drawn cells, plotted by Magic from the layout scripts (``make plots``).
 .. image:: yelcap_ctrl_layout.png
 
 The register as the kit's stock OpenROAD flow placed and routed it
-(43.5 um square), written again by layout/yelcap_ctrl.tcl.
+(43.8 um square), written again by layout/yelcap_ctrl.tcl.
 
 7. Verilog-A model
 ==================
@@ -386,8 +536,8 @@ so every bench runs on the model unchanged.
   and ceiling. The boost is a high-pass (Cb, Rb) from VOUT with a lag of its
   own, added to the input drive with gain gmb. The supply current includes
   the bias generator.
-- yelcap_pass_va: an EKV interpolation,
-  ``I = Ispec (qf^2 - qr^2) (1 + lambda |Vsd|)`` with
+- yelcap_pass_va: an EKV interpolation with mobility reduction,
+  ``I = Ispec (qf^2 - qr^2) / (1 + theta qf) (1 + lambda |Vsd|)`` with
   ``qf,r = ln(1 + exp((Vsg - Vt - {0, n Vsd}) / (2 n UT)))``, which gives gm
   following the load current and the triode region in dropout. The gate
   charge is an overlap part plus a channel part that follows the forward
@@ -407,7 +557,12 @@ so every bench runs on the model unchanged.
   half, the segment's gate joins VG through the switch's on-resistance,
   ron, fitted from the switch and gate's time constant, and otherwise a
   pull-up holds it at VIN. The model so carries the range change's
-  transient.
+  transient. The segment's own gate capacitance to VSS (its switch,
+  pull-up and wiring), cgnd, is taken from the drawn segment's gate current
+  less the pass device's.
+
+The model has no supervisor and no enable: model/yelcap_cells.spice holds
+the register's POR_N released and regulates whatever EN holds.
 
 OpenVAF compiles continuous-time models only (no transition, cross or
 timer), so every mode input is decoded with smooth functions of its
@@ -426,8 +581,9 @@ segment (its switch and control delays) and the divider's ratio at all 32
 codes. It then runs the load step in both ranges, the output at codes 0, 16
 and 31, the loop at three loads and the supply rejection on the model and
 on the transistors. The fit prints its residuals, which in the run below were
-2.6 to 4.1% of the peak for the boost step and 5.7 to 11.1% rms for the
-pass current from 3 uA to 30 mA.
+RESIDUALS. The load-step agreement aims at 10% at every corner in both
+ranges; after three attempts it stands at most 12.97% in the high range at
+slow_hot, within the rows' 20% (design failure note 32).
 
 .. include:: agreement.rst
 
@@ -495,12 +651,14 @@ Each view is built from source by make.
    * - Schematic
      - ``xschem/*.sch`` with ``xschem/xschemrc``
      - Open in xschem with ``xschem --rcfile xschem/xschemrc``. The kit's
-       symbols come from $PDK_ROOT.
+       symbols come from $PDK_ROOT. The divider's and the supervisor's
+       schematics are written by the Tcl scripts beside them
+       (xschem/yelcap_div.tcl, xschem/yelcap_supervisor.tcl).
    * - SPICE netlist
      - ``build/xschem/*.spice`` (``make netlists``), spice/yelcap_core.spice,
        spice/yelcap.spice
      - Include, after the kit's models and the kit's sky130_fd_sc_hd cell
-       netlists, the five cell netlists, the register's netlist and the two
+       netlists, the six cell netlists, the register's netlist and the two
        levels above. xschem writes the subcircuit lines commented (``**.subckt``), so
        uncomment them to use a netlist in ngspice alone.
    * - Layout
@@ -508,7 +666,8 @@ Each view is built from source by make.
        yelcap_div.tcl, with the shared procedures of layout/draw.tcl and
        layout/pass_array.tcl (``make layout``, build/gds/)
      - Magic Tcl scripts that place the kit's devices and write GDS with
-       every port labelled. The bias generator is not drawn. The register's
+       every port labelled. The bias generator and the supervisor are not
+       drawn. The register's
        layout is the stock flow's (next rows).
    * - Extracted netlist
      - ``signoff extract signoff/yelcap_ea.toml yelcap_ea`` (and the
@@ -551,10 +710,17 @@ point, and the strap's drop lies inside the loop.
 Drive VREF from a source of about 2 kOhm or less. The benches use 2 kOhm
 with 2 pF. Offset and noise of the reference pass to VOUT times two.
 
-RST_N must be held low until VIN has reached 1.62 V: the register has no
-power-on reset of its own, and with RST_N high through the ramp its
-flip-flops power up in an unknown state, which can leave the output 3% off.
-After reset the part is the untrimmed standard range. To trim, measure VOUT
+No power-up sequence is needed. The supervisor resets the register while
+VIN ramps up and whenever VIN falls below V_fall, so RST_N may be tied high;
+a host may still pulse it, at any time, to return to the reset word. After
+reset the part is the untrimmed standard range.
+
+EN is a VIN-level input with no pull of its own. Tie it to VIN where the
+part is always on. With EN low the regulator draws at most 1.8 uA from VIN
+(section 3.2), VOUT falls below 0.12 V within 2.4 us at 100 uA through the
+divider and standing load, and the register keeps its word, so a trimmed
+part needs no reload after EN returns. The core rail's own load should be
+off or idle while EN is low, since nothing holds VOUT up. To trim, measure VOUT
 at code 16 with 1 mA of load at 27 C and 1.8 V, estimate the step from codes
 0 and 31, and take the code nearest 1.2 V after trying its two neighbours.
 The same code serves both ranges: the trimmed error stays within 0.23%
@@ -578,9 +744,10 @@ of the quiescent current.
 The quiescent current with no load rises with the fast corner and with
 heat, and the high range adds nothing to it, since the second segment's
 switch and its drive draw no static current. The table gives it at the
-five corners from `signoff sim signoff/yelcap.toml quiescent --corner
-tt,slow_cold,slow_hot,fast_cold,fast_hot --at range=0,1` on commit 878b234
-(the quiescent bench, extracted cells but the bias generator).
+five corners from the quiescent bench of a `signoff sim
+signoff/yelcap.toml` run at the five corners on commit 1dafa3b
+(2026-12-26), with the supervisor on (extracted cells but the bias
+generator and the supervisor).
 
 .. list-table::
    :header-rows: 1
@@ -589,23 +756,23 @@ tt,slow_cold,slow_hot,fast_cold,fast_hot --at range=0,1` on commit 878b234
      - Standard range (uA)
      - High range (uA)
    * - tt
-     - 113.8
-     - 113.8
+     - 114.5
+     - 114.5
    * - slow_cold
-     - 89.8
-     - 89.8
+     - 90.3
+     - 90.3
    * - slow_hot
-     - 102.5
-     - 102.5
+     - 103.0
+     - 103.0
    * - fast_cold
-     - 128.9
-     - 128.9
+     - 129.7
+     - 129.7
    * - fast_hot
-     - 147.5
-     - 147.5
+     - 148.4
+     - 148.5
 
 The specification's limit of 120 uA is stated at the typical corner, where
-the part draws 113.8 uA.
+the part draws 114.5 uA, of which the supervisor takes 0.64 uA.
 
 Rejection is at least 42 dB at 10 kHz and falls to near 0 dB from 1 to
 50 MHz. Ripple on VIN in that band reaches the core rail, so the supply
@@ -614,16 +781,35 @@ of a noisy domain needs its own filtering there.
 After a 10 us input ramp the output settles within 2% in at most
 9.9 us from the start of the ramp, at the ends of either range.
 
+In ngspice with this kit, every DC operating point and every DC sweep point
+starts cold: the kit's set-up selects ngspice's HSPICE compatibility mode
+(ngbehavior hsa), which from ngspice 42 on solves each DC point from the
+built-in starting guess rather than from the last one. The error
+amplifier's cold start needs gmin stepping, so an integrator's ngspice log
+will show gmin stepping at every operating point and sweep point of the
+regulator; that is expected and the points converge. A .nodeset of every
+node at a converged solution closes by plain Newton in a few iterations
+(design failure note 29). The sign-off's options (noopiter, and itl2 of
+10) make each point cheaper. For the same reason a DC sweep of VIN shows the
+supervisor without its hysteresis, since every point starts cold; a
+transient ramp shows it.
+
 11. Open items
 ==============
 
 At the commit of this datasheet signoff/pending, the project's list of
-open items, holds one entry:
+open items, holds three entries:
 
 - ``layout-yelcap_bias``: the bias generator is not drawn yet
+- ``layout-yelcap_supervisor``: the supervisor is not drawn yet
+- ``model-agreement-goal``: the model's load-step agreement aims at 10%,
+  and stands at 12.97% in the high range at slow_hot after three attempts,
+  within the rows' 20%
 
-Beyond it, every figure above uses the schematic of the bias generator with
-its estimated wire loads. The whole-IP rows simulate the register extracted
+Beyond them, every figure above uses the schematics of the bias generator
+and the supervisor with their estimated wire loads, and the benches put
+the 100 pF of decoupling beside VOUT as 55 of the kit's MIM units outside
+the IP. The whole-IP rows simulate the register extracted
 from the stock flow's layout, with the junctions and wiring capacitance of
 its cells and routes and no wire resistance. The register's timing rests on
 the kit's Liberty at 1.60 and 1.95 V; 1.62 and 1.98 V at -40 and 105 C are

@@ -14,6 +14,13 @@ the pass device for loads from 200 uA to 20 mA. The register resets to the
 untrimmed standard part (TRIM = 16, RANGE = 0), which is what the
 specification's rows judge.
 
+A supervisor inside the IP, yelcap_supervisor, holds the register in reset
+while VIN ramps up and after a brownout, so the part needs no power-up
+sequence and RST_N may be tied high. The EN pin turns the regulator off:
+with EN low the bias generator's start-up is cut and its lines pulled to the
+rails, a small PMOS holds the pass gates at VIN, and the output discharges
+through the divider, while the register keeps its word.
+
 ```
        VIN ─────────┬──────────────┬──────────────────────┐
               ┌─────┴─────┐  ┌─────┴──────┐     ┌─────────┴──────┐
@@ -31,6 +38,15 @@ specification's rows judge.
                     │             LE ─►│ sky130_fd_sc_hd  │
                     │                  └────────┬─────────┘
        VSS ─────────┴───────────────────────────┴────────────────────
+
+       VIN ──────┬─────────────────────────────────────────────
+            ┌────┴──────────────┐
+       EN ─►│ yelcap_supervisor ├── VG ──► pass gates held at VIN with EN low
+            │ VIN detector with ├── POR_N ─► yelcap_ctrl, reset with RST_N
+            │ hysteresis, EN's  │
+            │ complement        │  EN ───► yelcap_bias: start-up cut,
+            └────┬──────────────┘          VBP to VIN, VBN to VSS
+       VSS ──────┴─────────────────────────────────────────────
 ```
 
 ## 1. Results
@@ -152,8 +168,8 @@ every row not yet met, stands in `signoff/pending`, which CI prints.
 
 ## 2. Pins and register
 
-The top level, `spice/yelcap.spice`, has nine pins. The register's pins
-swing between VSS and VIN.
+The top level, `spice/yelcap.spice`, has ten pins. EN and the register's
+pins swing between VSS and VIN.
 
 | Pin | Direction | Function |
 | --- | --- | --- |
@@ -161,17 +177,21 @@ swing between VSS and VIN.
 | VOUT | output | regulated 1.2 V rail, with the 100 pF MIM decoupling beside it |
 | VREF | input | 0.6 V reference, into an lvt PMOS gate (no DC current) |
 | VSS | ground | ground and substrate |
-| RST_N | input | asynchronous reset, active low, to TRIM = 16 and RANGE = 0; must be held low until VIN has reached 1.62 V |
+| EN | input | enable, active high; low turns the regulator off and discharges VOUT, and the register keeps its word; no pull of its own, so drive it or tie it to VIN |
+| RST_N | input | asynchronous reset, active low, to TRIM = 16 and RANGE = 0; may be tied high, since the on-chip power-on reset sets the same word while VIN ramps and after a brownout |
 | SCK | input | serial clock, up to 10 MHz, data taken on the rising edge |
 | SDI | input | serial data, most significant bit first |
 | LE | input | latch enable: a rising SCK edge with LE high copies the word to the analog blocks |
 | SDO | output | serial data out for a chain, launched on the falling edge of SCK |
 
 A word is loaded with six rising SCK edges with LE low and latched by a
-seventh with LE high, so the analog blocks never see a partial word. The
-register has no power-on reset of its own, so RST_N must be held low until
-VIN has reached 1.62 V. With RST_N high through the ramp the flip-flops
-power up in an unknown state, and the output can sit 3% off.
+seventh with LE high, so the analog blocks never see a partial word. No
+power-up sequence is needed: the supervisor's POR_N, a second asynchronous
+reset of the register beside RST_N, holds the register in reset until VIN
+has risen through 1.12 to 1.37 V (five corners), and resets it again when
+VIN falls 263 to 308 mV below that. The datasheet's section on the
+power-on reset and enable gives the thresholds, the enable's timing and the
+shutdown current at the five corners.
 
 | Bits | Name | Reset | Function |
 | --- | --- | --- | --- |
@@ -187,13 +207,13 @@ CI run below; the datasheet's register timing gives each corner).
 
 ## 3. Blocks
 
-The five analog leaves are xschem schematics and form `yelcap_core`
+The six analog leaves are xschem schematics and form `yelcap_core`
 (`spice/yelcap_core.spice`, hand-written). The register is SystemVerilog,
 placed and routed on the kit's sky130_fd_sc_hd cells by the kit's stock
 OpenROAD flow (`make flow`, flow/flow.tcl with flow/config.mk and
 flow/yelcap_ctrl.sdc), whose routed netlist (OpenROAD's write_cdl over the
 kit's CDL masters) is the register's schematic and whose GDS is its layout.
-Every analog leaf but the bias generator is also drawn.
+Every analog leaf but the bias generator and the supervisor is also drawn.
 
 The divider takes its top from VSENSE, a line of its own that lands on the
 VOUT pin, so the loop holds the pin and the output straps lie inside it. The
@@ -202,14 +222,15 @@ allowance between the core's VOUT and the pin, where VSENSE joins.
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
-| yelcap | VIN VOUT VREF VSS RST_N SCK SDI LE SDO | top level: yelcap_core and yelcap_ctrl |
-| yelcap_core | VIN VOUT VSENSE VREF VSS TRIM0 to TRIM4 RANGE | the five analog leaves |
-| yelcap_bias | VIN VSS VBP VBN | beta-multiplier current generator (res_high_po Rs) with start-up |
+| yelcap | VIN VOUT VREF VSS EN RST_N SCK SDI LE SDO | top level: yelcap_core and yelcap_ctrl |
+| yelcap_core | VIN VOUT VSENSE VREF VSS EN POR_N TRIM0 to TRIM4 RANGE | the six analog leaves |
+| yelcap_bias | VIN VSS EN VBP VBN | beta-multiplier current generator (res_high_po Rs) with start-up; with EN low the start-up is cut and switches hold VBP at VIN and VBN at VSS |
+| yelcap_supervisor | VIN VSS EN VG POR_N | VIN divided by 23 res_high_po units against one nfet_01v8 threshold, with hysteresis, driving POR_N through a CMOS output on VIN; EN's complement; a 1/0.35 um PMOS holding VG at VIN with EN low; written by `xschem/yelcap_supervisor.tcl` |
 | yelcap_ea | VIN VSS VBP VBN VREF VFB VOUT VG | lvt PMOS-input folded cascode with a transient boost sensing VOUT |
 | yelcap_pass | VIN VG VOUT VSS | pfet_01v8 pass device, 720 um at L = 0.18 um in 72 fingers, Cc (cap_mim_m3_1) and Rz (res_high_po) |
 | yelcap_segment | VIN VG VOUT VSS RANGE | second 720 um pass device, joined to VG by a transmission gate and held off by a weak pull-up; its gate moves between VIN and VG over about 0.5 us |
 | yelcap_div | VIN VOUT VFB VSS TRIM0 to TRIM4 | res_high_po 2:1 string of 60 kOhm with 32 fine units across its middle, a 62-switch lvt tap tree, a 0.66 pF MIM from VOUT to the section, and a standing load of about 36 kOhm; its VOUT is the core's VSENSE; written by `xschem/yelcap_div.tcl` |
-| yelcap_ctrl | LE RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN) | `rtl/yelcap_ctrl.sv`, 57 cells in its routed netlist: 13 flip-flops, 12 multiplexers, 10 port buffers, 3 clock buffers, 3 other gates and 16 taps |
+| yelcap_ctrl | LE POR_N RANGE RST_N SCK SDI SDO TRIM0 to TRIM4 VSS VDD (VDD on VIN) | `rtl/yelcap_ctrl.sv`, reset by RST_N and POR_N; 59 cells in its routed netlist: 13 flip-flops, 12 multiplexers, 12 buffers (11 of them delay buffers), 3 clock buffers, 3 other gates and 16 taps |
 
 The second pass segment is its own leaf, beside yelcap_pass, so that the
 first pass cell's layout, LVS and extraction stand as they were.
@@ -234,8 +255,9 @@ the area is the figure that the LVS check of the CI run above reports
 | yelcap_segment | 90.26 x 113.17 um | 10,215 um2 | the pass array of yelcap_pass under the same straps (VIN 0.256 Ohm, VOUT 0.259 Ohm at 105 C), its own gate bus; beside it, in a p-tap ring, the MOS capacitor on JOIN, the lvt switch MTN (4 fingers of 15 um) and the inverters, and in the VIN well the buffer, the pull-up, the pfet switch MTP (8 fingers of 15 um) and the MOS capacitor on JOIN_N; RJ and RJN as four 55 um res_high_po units each in a bank |
 | yelcap_div | 275.33 x 98.97 um | 27,248 um2 | fine string of 32 units end to end with a dummy at each end, the tap tree in one row in its own order under it, so that every node of the tree is local; the coarse string in one row as U L L U, section, U L L U with a dummy at each end, then the standing load; the complements of the trim bits; the 0.66 pF MIM beside the spines |
 
-yelcap_bias is not drawn yet and is simulated from its schematic with
-estimated wire loads; it stands in `signoff/pending`.
+yelcap_bias and yelcap_supervisor are not drawn yet and are simulated from
+their schematics with estimated wire loads; they stand in
+`signoff/pending`.
 
 The register's layout comes from the kit's stock OpenROAD flow at
 $FLOW_HOME (sky130hd): `make flow` runs flow/flow.tcl, which places and
@@ -245,7 +267,7 @@ the routed netlist in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners, each alone with a 5% derate, SCK at
 10 MHz. layout/yelcap_ctrl.tcl then writes the flow's GDS again from Magic
 with the pin stubs drawn in metal (build/gds/yelcap_ctrl.gds). The register
-is 43.5 um square (1,892 um2); signoff/yelcap_ctrl.toml signs it off
+is 43.8 um square (1,914 um2); signoff/yelcap_ctrl.toml signs it off
 alone (DRC, LVS, extraction, and a word at transistor level), and the
 whole-IP function bench simulates it extracted.
 
@@ -300,7 +322,8 @@ the builds and the whole-IP function bench). `make layout` runs the
 Magic scripts (the register's after `make flow`), `make flow` runs the
 register through the stock OpenROAD flow and `make model` compiles the
 model. `make test` runs `make check` (the known-answer tests of the bench
-measurements, the trim bench, the strap resistance, the pole calculator,
+measurements, the trim bench, the model bench's gm1 fit, the strap
+resistance, the pole calculator,
 the register's reset test and its logic bench, and the register's RTL bench
 in Icarus) beside the builds of the netlists, the layouts, the register and
 the model, then runs `signoff run` whole on each configuration in signoff/,
@@ -335,17 +358,18 @@ The sources are laid out as follows.
 
 | Path | Contents |
 | --- | --- |
-| xschem/ | leaf schematics, the divider's generator script and xschemrc |
+| xschem/ | leaf schematics, the generator scripts of the divider's and the supervisor's, and xschemrc |
 | spice/ | yelcap_core.spice and yelcap.spice, the levels above the leaves |
 | rtl/ | yelcap_ctrl.sv |
 | flow/ | the register's stock OpenROAD flow: its configuration, SDC and the script that runs it and OpenSTA at both corners |
 | layout/ | Magic Tcl scripts of yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, their shared drawing and device-row procedures (draw.tcl), the pass array that both pass cells draw (pass_array.tcl), the strap resistance procedures, and yelcap_ctrl.tcl, which writes the flow's GDS again with its pin stubs |
-| benches/ | one ngspice deck per bench, the block benches of the drawn cells, the register's word deck (ctrl_word.sp), the shared rail, reference, control and strap models, the function bench's register waveforms with their generator (function_pins.tcl), the trim, model and logic command benches with their deck runner, the logic bench's two chained registers (logic_pair.sv), and the reset test (reset.tcl, reset_tb.sv) |
+| benches/ | one ngspice deck per bench, the block benches of the drawn cells, the register's word deck (ctrl_word.sp), the shared rail, reference, control and strap models, the function and power benches' register waveforms with their generator (function_pins.tcl), the supervisor's benches (por_ramp.sp, por.sp), the enable bench (enable.sp) and the whole-IP power bench (power.sp), the trim, model and logic command benches with their deck runner, the logic bench's two chained registers (logic_pair.sv), and the reset test (reset.tcl, reset_tb.sv) |
 | signoff/ | yelcap.toml, the crossings, the drawn cells' and the routed register's configurations, the locked limits copy, pending |
 | model/ | Verilog-A model, its cell wrapper, and the rejection and stability sweeps |
 | calc/poles.tcl | pole calculator |
 | tests/measures.tcl | known-answer tests of the bench measurements |
 | tests/trim.test | known-answer tests of the trim bench on stand-in cells |
+| tests/gm1.test | known-answer tests of the model bench's gm1 fit on stand-in amplifiers |
 | tests/straps.test | known-answer tests of the strap resistance |
 | tests/poles.test | tests of the pole calculator on ideal Miller loops |
 | tests/reset.test | tests of the reset test on gate-level netlist cases |

@@ -28,20 +28,7 @@ set mux_x      1500
 set mux_pitch  260
 set control_x  2950
 
-set lines {}
-set label_count 0
-
-proc emit {line} {
-    lappend ::lines $line
-}
-
-proc text {string x y {size 0.2}} {
-    emit "T {$string} $x $y 0 0 $size $size {}"
-}
-
-proc note {x y args} {
-    text [join $args \n] $x $y
-}
+source [file join [file dirname [info script]] sheet.tcl]
 
 proc title {string x} {
     text $string $x [expr {$::top + 20}] 0.3
@@ -53,9 +40,6 @@ proc column {string x args} {
     note [expr {$x - 100}] [expr {$::top + 80}] {*}$args
 }
 
-proc label {x y net {flip 0}} {
-    emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l[incr ::label_count] sig_type=std_logic lab=$net}"
-}
 
 # First pin up, body pin on the left
 proc resistor {name x y w l upper lower} {
@@ -65,19 +49,6 @@ proc resistor {name x y w l upper lower} {
     label [expr {$x - 20}] $y VSS
 }
 
-proc mos {symbol name x y w l gate drain source body} {
-    set model [file rootname $symbol]
-    emit "C {sky130_fd_pr/$symbol} $x $y 0 0 {name=$name\nL=$l\nW=$w\nnf=1\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}"
-    label [expr {$x - 20}] $y $gate
-    if {[string match pfet* $symbol]} {
-        label [expr {$x + 20}] [expr {$y - 30}] $source 1
-        label [expr {$x + 20}] [expr {$y + 30}] $drain 1
-    } else {
-        label [expr {$x + 20}] [expr {$y - 30}] $drain 1
-        label [expr {$x + 20}] [expr {$y + 30}] $source 1
-    }
-    label [expr {$x + 20}] $y $body 1
-}
 
 # ---------------------------------------------------------------------------
 # Title block and ports
@@ -247,11 +218,4 @@ note [expr {$control_x + 60}] [expr {$y - 40}] \
     "VFB pole to 16 MHz at slow_cold; with it the drawn" \
     "cell's pole is 89 MHz or more. Bottom plate on VOUT."
 
-if {$argc > 0} {
-    set output [lindex $argv 0]
-} else {
-    set output [file join [file dirname [info script]] yelcap_div.sch]
-}
-set file [open $output w]
-puts $file [join $lines \n]
-close $file
+write_sheet yelcap_div

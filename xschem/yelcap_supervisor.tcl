@@ -46,27 +46,10 @@ set detector_x   1000
 set output_x     2000
 set enable_x     2550
 
-set lines {}
-set label_count 0
-
-proc emit {line} {
-    lappend ::lines $line
-}
-
-proc text {string x y {size 0.2}} {
-    emit "T {$string} $x $y 0 0 $size $size {}"
-}
-
-proc note {x y args} {
-    text [join $args \n] $x $y
-}
+source [file join [file dirname [info script]] sheet.tcl]
 
 proc heading {string x} {
     text $string [expr {$x - 40}] $::heading_y 0.3
-}
-
-proc label {x y net {flip 0}} {
-    emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l[incr ::label_count] sig_type=std_logic lab=$net}"
 }
 
 proc resistor {name x y w l upper lower} {
@@ -96,18 +79,6 @@ proc series {prefix count} {
     return $names
 }
 
-proc mos {model name x y w l gate drain source body} {
-    emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name\nL=$l\nW=$w\nnf=1\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}"
-    label [expr {$x - 20}] $y $gate
-    label [expr {$x + 20}] $y $body 1
-    if {[string match nfet* $model]} {
-        label [expr {$x + 20}] [expr {$y - 30}] $drain 1
-        label [expr {$x + 20}] [expr {$y + 30}] $source 1
-    } else {
-        label [expr {$x + 20}] [expr {$y - 30}] $source 1
-        label [expr {$x + 20}] [expr {$y + 30}] $drain 1
-    }
-}
 
 # ---------------------------------------------------------------------------
 # Title block and ports
@@ -154,7 +125,7 @@ note [expr {$x - 40}] $footnote_y \
     "counts, so the sheet resistance cancels. Released," \
     "$released units draw 0.35 uA at 1.8 V."
 
-mos pfet_01v8 MH [expr {$x + 400}] -1500 $switch_w $switch_l UP_N HYS VIN VIN
+mos pfet_01v8.sym MH [expr {$x + 400}] -1500 $switch_w $switch_l UP_N HYS VIN VIN
 note [expr {$x + 450}] -1560 \
     "Divider hysteresis. On once" \
     "released, so VIN must fall a" \
@@ -181,7 +152,7 @@ note [expr {$x - 40}] $footnote_y \
     "hold 0.3 uA at 1.8 V and set the reset entry. With" \
     "no threshold the load keeps TRIP at VIN at 0.5 V."
 
-mos pfet_01v8_lvt MB [expr {$x + 420}] -1500 $bypass_w $bypass_l POR_N LOAD VIN VIN
+mos pfet_01v8_lvt.sym MB [expr {$x + 420}] -1500 $bypass_w $bypass_l POR_N LOAD VIN VIN
 note [expr {$x + 480}] -1560 \
     "LVT, so that at low VIN it outdrives" \
     "the standard devices on UP and UP_N." \
@@ -189,7 +160,7 @@ note [expr {$x + 480}] -1560 \
     "of power-up in reset, and the release turns" \
     "it off, which snaps TRIP low."
 
-mos nfet_01v8 MD [expr {$x + 420}] -1000 $detector_w $detector_l DIV TRIP VSS VSS
+mos nfet_01v8.sym MD [expr {$x + 420}] -1000 $detector_w $detector_l DIV TRIP VSS VSS
 note [expr {$x + 480}] -1060 \
     [format "The one threshold of the release. W/L %g runs" \
         [format %.2f [expr {double($detector_w) / $detector_l}]]] \
@@ -204,17 +175,17 @@ note [expr {$x + 480}] -1060 \
 
 set x $output_x
 heading {output stage} $x
-mos pfet_01v8 MP1 $x -1480 $inv1_pw $inv1_pl TRIP UP VIN VIN
-mos nfet_01v8 MN1 $x -1360 $inv1_nw $inv1_nl TRIP UP VSS VSS
+mos pfet_01v8.sym MP1 $x -1480 $inv1_pw $inv1_pl TRIP UP VIN VIN
+mos nfet_01v8.sym MN1 $x -1360 $inv1_nw $inv1_nl TRIP UP VSS VSS
 note [expr {$x + 60}] -1440 \
     "Threshold held low, so that a TRIP" \
     "still charging on a 2 us ramp reads" \
     "high at VIN = 0.5 V."
 
-mos pfet_01v8 MP2 $x -1180 0.84 0.15 UP UP_N VIN VIN
-mos nfet_01v8 MN2 $x -1060 0.42 0.15 UP UP_N VSS VSS
-mos pfet_01v8 MP3 $x -880 1.68 0.15 UP_N POR_N VIN VIN
-mos nfet_01v8 MN3 $x -760 0.84 0.15 UP_N POR_N VSS VSS
+mos pfet_01v8.sym MP2 $x -1180 0.84 0.15 UP UP_N VIN VIN
+mos nfet_01v8.sym MN2 $x -1060 0.42 0.15 UP UP_N VSS VSS
+mos pfet_01v8.sym MP3 $x -880 1.68 0.15 UP_N POR_N VIN VIN
+mos nfet_01v8.sym MN3 $x -760 0.84 0.15 UP_N POR_N VSS VSS
 note [expr {$x + 60}] -840 "Drives the register's" "reset pin and its route"
 
 # A zero hold_w leaves the cap out
@@ -242,13 +213,13 @@ note [expr {$x + 320}] -570 "wire load, POR_N across" "the macro to the register
 
 set x $enable_x
 heading enable $x
-mos pfet_01v8 MP4 $x -1480 0.84 0.15 EN EN_N VIN VIN
-mos nfet_01v8 MN4 $x -1360 0.42 0.15 EN EN_N VSS VSS
+mos pfet_01v8.sym MP4 $x -1480 0.84 0.15 EN EN_N VIN VIN
+mos nfet_01v8.sym MN4 $x -1360 0.42 0.15 EN EN_N VSS VSS
 note [expr {$x + 60}] -1440 "EN's complement, the" "pin's one gate"
 
-mos pfet_01v8 MP5 $x -1180 0.84 0.15 EN_N EN_BUF VIN VIN
-mos nfet_01v8 MN5 $x -1060 0.42 0.15 EN_N EN_BUF VSS VSS
-mos pfet_01v8 MPU $x -880 $pullup_w $pullup_l EN_BUF VG VIN VIN
+mos pfet_01v8.sym MP5 $x -1180 0.84 0.15 EN_N EN_BUF VIN VIN
+mos nfet_01v8.sym MN5 $x -1060 0.42 0.15 EN_N EN_BUF VSS VSS
+mos pfet_01v8.sym MPU $x -880 $pullup_w $pullup_l EN_BUF VG VIN VIN
 note [expr {$x + 60}] -940 \
     [format "VG pull-up, on with EN low. At 1 um by %g" $pullup_l] \
     "it leaks pA at fast_hot (tens of nA at" \
@@ -256,11 +227,4 @@ note [expr {$x + 60}] -940 \
     "on, it lifts the pass gates to VIN well" \
     "within the shutdown entry."
 
-if {$argc > 0} {
-    set output [lindex $argv 0]
-} else {
-    set output [file join [file dirname [info script]] yelcap_supervisor.sch]
-}
-set file [open $output w]
-puts $file [join $lines \n]
-close $file
+write_sheet yelcap_supervisor

@@ -358,7 +358,7 @@ The sources are laid out as follows.
 
 | Path | Contents |
 | --- | --- |
-| xschem/ | leaf schematics, the generator scripts of the divider's and the supervisor's with the procedures they share (sheet.tcl), and xschemrc |
+| xschem/ | leaf schematics, the scripts that write the divider's and the supervisor's schematics with the procedures that they share (sheet.tcl), and xschemrc |
 | spice/ | yelcap_core.spice and yelcap.spice, the levels above the leaves |
 | rtl/ | yelcap_ctrl.sv |
 | flow/ | the register's stock OpenROAD flow: its configuration, SDC and the script that runs it and OpenSTA at both corners |

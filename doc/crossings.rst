@@ -72,14 +72,15 @@ schematic bias generator.
 =======================
 
 CI runs the regulation, loop, nulling and bias benches at the eight crossings
-with the specification's limits (`signoff run signoff/yelcap_crossings.toml`).
+with the specification's limits, and the supervisor's ramp with the
+project's reset rows (`signoff run signoff/yelcap_crossings.toml`).
 The figures below come from its run by .ci/run on a clean clone of commit
-c728358 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
-56 s (the run of 36e70c8 gave the same figures in 133 s but for the bias
+4ecf9b8 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
+46 s (the run of 36e70c8 gave the same figures but for the bias
 start-up, 1.33 us there: failure note 29). The cells are
 the extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the
-schematic bias generator, and the divider senses the output at the pin,
-behind the 0.5 Ohm strap allowance.
+schematic bias generator and supervisor, and the divider senses the output
+at the pin, behind the 0.5 Ohm strap allowance.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +113,14 @@ behind the 0.5 Ohm strap allowance.
      - at most 5 us
      - 1.34 us
      - sf_low_hot
+   * - Reset release, VIN from 0 to 1.98 V in 50 us and back
+     - 0.9 to 1.55 V
+     - 1.390 V (least 1.094 V)
+     - fs_high_cold
+   * - Reset release less reset entry, same ramp
+     - at least 50 mV
+     - 262.9 mV
+     - ff_low_cold
 
 3. Transient benches, outside CI
 ================================

@@ -581,7 +581,8 @@ segment (its switch and control delays) and the divider's ratio at all 32
 codes. It then runs the load step in both ranges, the output at codes 0, 16
 and 31, the loop at three loads and the supply rejection on the model and
 on the transistors. The fit prints its residuals, which in the run below were
-RESIDUALS. The load-step agreement aims at 10% at every corner in both
+2.6 to 4.1% of the peak for the boost step and 3.0 to 4.8% rms for the
+pass current from 10 uA to 30 mA. The load-step agreement aims at 10% at every corner in both
 ranges; after three attempts it stands at most 12.97% in the high range at
 slow_hot, within the rows' 20% (design failure note 32).
 

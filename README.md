@@ -52,16 +52,21 @@ through the divider, while the register keeps its word.
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
-by .ci/run on a clean clone of commit c728358 on 2026-12-26, with the
-verdict SIGNOFF PASS: every row is met. Every analog row simulates the
-extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div, with their
-wiring capacitance, together with the schematic bias generator, at the five
-locked corners, with 50 fixed-seed mismatch samples at slow_cold where the
-row asks for them. The sign-off words those statuses "on the schematic"
-because the bias generator is not drawn. The whole-IP rows (the first two
-and the four that begin with "Whole IP") add the register extracted from
-the stock OpenROAD flow's routed layout, with its cells' junctions and its
-wiring capacitance, and load every word through it. The register's own rows
+by .ci/run on a clean clone of commit 4ecf9b8 on 2026-12-26, with the
+verdict SIGNOFF PASS: every row is met (its Least and Greatest columns are
+left out here). Every analog row simulates the extracted yelcap_ea,
+yelcap_pass, yelcap_segment and yelcap_div, with their wiring capacitance,
+together with the schematic bias generator and supervisor with their wire
+loads, at the five locked corners, with 50 fixed-seed mismatch samples at
+slow_cold (and for the reset release also at fast_hot) where the row asks
+for them. The sign-off words those statuses "on the schematic" because the
+bias generator and the supervisor are not drawn. The whole-IP rows (the
+first two and those that begin with "Whole IP") add the register extracted
+from the stock OpenROAD flow's routed layout, with its cells' junctions and
+its wiring capacitance, and load every word through it; the last two are
+the power bench's, with RST_N tied high. The reset rows from "Reset
+release" to "VG pull-up" run the supervisor alone, and the EN rows the core
+with EN switched. The register's own rows
 come from the flow bench (the kit's stock flow and OpenSTA at the slow and
 fast Liberty), the reset test (Icarus on the flow's gate-level netlist) and
 the logic bench (the RTL in Icarus around the model fitted at tt); these
@@ -78,34 +83,34 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Whole regulator, ramp then load steps, settled error | at most 3 | 0.55575 | % | tt | met on the schematic |
 | Whole regulator, ramp then load steps, settled error, every corner | at most 3 | 0.63768 | % | fast_hot | met on the schematic |
 | Output error before trim, 100 uA to 10 mA | at most 3 | 0.22139 | % | fast_hot | met on the schematic |
-| Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 1.237 | % | slow_cold sample 16 | met on the schematic |
+| Output error before trim, 100 uA to 10 mA, mismatch | at most 3 | 0.89404 | % | slow_cold sample 24 | met on the schematic |
 | Dropout at 10 mA, VIN - VOUT where VOUT is 2% below its 1.8 V value | at most 300 | 160.27 | mV | slow_hot | met on the schematic |
-| Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.045 | deg | fast_hot iload=100u | met on the schematic |
-| Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 89.001 | deg | slow_cold iload=100u sample 22 | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA | at least 45 | 74.043 | deg | fast_hot iload=100u | met on the schematic |
+| Loop phase margin at 100 uA, 1 mA and 10 mA, mismatch | at least 45 | 88.992 | deg | slow_cold iload=100u sample 4 | met on the schematic |
 | Loop phase margin at 10 mA (stretch) | at least 55 | 104.79 | deg | slow_cold iload=10m | met on the schematic (stretch) |
 | Nulling resistor over 1/gm of the pass device at 100 uA and 105 C | at least 1 | 4.8003 |  | fast_cold temp=105 | met |
-| Undershoot for a 0.1 to 10 mA step with a 1 us edge | at most 150 | 97.297 | mV | slow_hot | met on the schematic |
+| Undershoot for a 0.1 to 10 mA step with a 1 us edge | at most 150 | 97.305 | mV | slow_hot | met on the schematic |
 | Supply rejection at 10 kHz and 10 mA | at least 36 | 42.568 | dB | slow_cold | met on the schematic |
 | Supply rejection at 100 kHz and 10 mA (stretch) | at least 20 | 22.959 | dB | slow_cold | met on the schematic (stretch) |
-| Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8286 | us | slow_cold iload=10m | met on the schematic |
-| Quiescent current with no load | at most 120 | 113.83 | uA | tt | met on the schematic |
-| Bias current within 5% of final, from the zero-current state | at most 5 | 1.2861 | us | slow_hot | met on the schematic |
-| Model load-step undershoot against the extracted transistors | at most 20 | 15 | % | slow_cold | met on the schematic |
+| Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8295 | us | slow_cold iload=10m | met on the schematic |
+| Quiescent current with no load | at most 120 | 114.47 | uA | tt | met on the schematic |
+| Bias current within 5% of final, from the zero-current state | at most 5 | 1.287 | us | slow_hot | met on the schematic |
+| Model load-step undershoot against the extracted transistors | at most 20 | 7.568 | % | slow_cold | met on the schematic |
 | Register bench around the model, failed checks | at most 0 | 0 |  | tt | met on the schematic |
 | Register outputs unknown during or after reset | at most 0 | 0 |  | tt | met |
 | Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 | 0 |  | tt | met |
-| Register worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.8995 | ns | tt | met |
-| Register worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.2126 | ns | tt | met |
+| Register worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.8908 | ns | tt | met |
+| Register worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.2105 | ns | tt | met |
 | Pass gate above the EA output floor at 10 mA | at least 100 | 118.33 | mV | slow_cold | met on the schematic |
 | Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.04 | mV | fast_hot | met on the schematic |
-| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 93.22 | mV | slow_hot | met on the schematic |
-| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 0.8658 | dB | fast_cold | met on the schematic |
-| Model output's move from code 16 to code 0 at 1 mA, distance from the transistors' | at most 20 | 0.7232 | % | slow_cold | met on the schematic |
+| Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.12 | mV | slow_hot | met on the schematic |
+| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 1.187 | dB | fast_cold | met on the schematic |
+| Model output's move from code 16 to code 0 at 1 mA, distance from the transistors' | at most 20 | 0.6954 | % | slow_cold | met on the schematic |
 | Model output's move from code 16 to code 31 at 1 mA, distance from the transistors' | at most 20 | 0.7265 | % | slow_cold | met on the schematic |
-| Model high-range undershoot, 0.2 to 20 mA with a 1 us edge, distance from the transistors' | at most 20 | 18.45 | % | fast_hot | met on the schematic |
-| Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 104.38 | mV | slow_cold sample 11 | met on the schematic |
-| Loop phase margin with no load and at 10 uA | at least 45 | 50.659 | deg | fast_hot iload=0 | met on the schematic |
-| Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 85.914 | deg | fast_cold code=0 iload=100u | met on the schematic |
+| Model high-range undershoot, 0.2 to 20 mA with a 1 us edge, distance from the transistors' | at most 20 | 12.97 | % | slow_hot | met on the schematic |
+| Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 103.46 | mV | slow_cold sample 28 | met on the schematic |
+| Loop phase margin with no load and at 10 uA | at least 45 | 50.657 | deg | fast_hot iload=0 | met on the schematic |
+| Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 85.913 | deg | fast_cold code=0 iload=100u | met on the schematic |
 | Register's routed netlist and layout from the flow bench equal those that the other benches simulate | at least 1 | 1 |  | tt | met |
 | Register slew and capacitance violations at the slow corner | at most 0 | 0 |  | tt | met |
 | Register slew and capacitance violations at the fast corner | at most 0 | 0 |  | tt | met |
@@ -119,22 +124,37 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Largest trim step, of 1.2 V | at most 0.3 | 0.2046 | % | fast_cold | met on the schematic |
 | Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA | at most 0.5 | 0.2214 | % | fast_hot | met on the schematic |
 | High range, output error after the standard range's trim at 27 C and 1.8 V, 200 uA to 20 mA | at most 0.5 | 0.2218 | % | fast_hot | met on the schematic |
-| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA, mismatch | at most 0.5 | 0.1716 | % | slow_cold sample 32 | met on the schematic |
+| Output error after a trim at 27 C and 1.8 V, 100 uA to 10 mA, mismatch | at most 0.5 | 0.1812 | % | slow_cold sample 35 | met on the schematic |
 | Output excursion when the range changes at 10 mA, either way | at most 150 | 44.758 | mV | slow_cold | met on the schematic |
 | Output back within 3% after a range change at 10 mA | at most 20 | 0.49658 | us | slow_cold | met on the schematic |
-| High range, output error before trim, 200 uA to 20 mA | at most 3 | 0.22178 | % | fast_hot range=1 | met on the schematic |
-| High range, output error before trim, mismatch | at most 3 | 1.2394 | % | slow_cold range=1 sample 16 | met on the schematic |
+| High range, output error before trim, 200 uA to 20 mA | at most 3 | 0.22179 | % | fast_hot range=1 | met on the schematic |
+| High range, output error before trim, mismatch | at most 3 | 0.89593 | % | slow_cold range=1 sample 24 | met on the schematic |
 | High range, dropout at 20 mA | at most 300 | 168.41 | mV | slow_hot range=1 | met on the schematic |
-| High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 81.964 | deg | fast_hot iload=200u range=1 | met on the schematic |
+| High range, loop phase margin at 200 uA, 2 mA and 20 mA | at least 45 | 81.962 | deg | fast_hot iload=200u range=1 | met on the schematic |
 | High range, loop phase margin at 200 uA, mismatch | at least 45 | 94.118 | deg | slow_cold iload=200u range=1 sample 22 | met on the schematic |
-| High range, loop phase margin with no load and at 10 uA | at least 45 | 48.691 | deg | fast_hot iload=0 range=1 | met on the schematic |
+| High range, loop phase margin with no load and at 10 uA | at least 45 | 48.69 | deg | fast_hot iload=0 range=1 | met on the schematic |
 | High range, nulling resistor over 1/gm of both segments at 200 uA and 105 C | at least 1 | 8.212 |  | slow_cold range=1 temp=105 | met |
-| High range, undershoot for a 0.2 to 20 mA step with a 1 us edge | at most 150 | 123.8 | mV | slow_hot range=1 | met on the schematic |
+| High range, undershoot for a 0.2 to 20 mA step with a 1 us edge | at most 150 | 123.81 | mV | slow_hot range=1 | met on the schematic |
 | High range, supply rejection at 10 kHz and 20 mA | at least 36 | 42.293 | dB | slow_cold range=1 | met on the schematic |
-| High range, output within 2% after a 10 us input ramp | at most 20 | 9.8754 | us | slow_cold iload=20m range=1 | met on the schematic |
+| High range, output within 2% after a 10 us input ramp | at most 20 | 9.8764 | us | slow_cold iload=20m range=1 | met on the schematic |
 | High range, pass gate above the EA output floor at 20 mA | at least 100 | 107.94 | mV | slow_cold range=1 | met on the schematic |
 | High range, pass gate below the EA output ceiling at 200 uA | at least 100 | 141.37 | mV | fast_hot range=1 | met on the schematic |
-| High range, quiescent current with no load | at most 200 | 113.84 | uA | tt range=1 | met on the schematic |
+| High range, highest output during the start-up from a 10 us input ramp | at most 1.26 | 1.2247 | V | fast_hot iload=20m range=1 | met on the schematic |
+| High range, quiescent current with no load | at most 200 | 114.48 | uA | tt range=1 | met on the schematic |
+| Reset release, VIN from 0 to 1.98 V in 50 us and back | at least 0.9, at most 1.55 | 1.3695 | V | slow_cold | met on the schematic |
+| Reset release, VIN from 0 to 1.98 V in 50 us, mismatch | at least 0.9, at most 1.55 | 1.3781 | V | slow_cold sample 22 | met on the schematic |
+| Reset release less reset entry, same ramp | at least 50 | 262.85 | mV | fast_cold | met on the schematic |
+| Reset release on a 1 ms ramp, distance from the 50 us ramp's | at most 50 | 20.37 | mV | slow_cold | met on the schematic |
+| Falls of POR_N below VIN / 2 at 1.62 V through a step to 1.98 V and back in 1 us and 50 mV of 1 MHz ripple | at most 0 | 0 |  | tt | met on the schematic |
+| Supervisor input current, the larger with EN high and with EN low | at most 1 | 0.64167 | uA | tt | met on the schematic |
+| VG pull-up's off leakage with EN high | at most 100 | 0.0038637 | nA | fast_hot | met on the schematic |
+| Input current with EN low, output shut down | at most 3 | 0.64246 | uA | tt | met on the schematic |
+| Output within 2% of its final value after EN rises | at most 20 | 2.4655 | us | slow_cold iload=10m | met on the schematic |
+| Highest output during the start-up from EN | at most 1.26 | 1.1995 | V | slow_hot iload=100u | met on the schematic |
+| Highest output during the start-up from a 10 us input ramp | at most 1.26 | 1.2223 | V | fast_hot iload=10m | met on the schematic |
+| Output under 0.12 V after EN falls, 100 uA load | at most 20 | 2.3847 | us | slow_hot iload=100u | met on the schematic |
+| Whole IP, POR_N at the register's pin low until VIN reaches 0.9 V and high from 1.55 V, margin | at least 0 | 138.41 | mV | slow_cold | met on the schematic |
+| Whole IP, control levels and SDO bits off the reset word after a brownout to 0.5 V, RST_N high | at most 0 | 0 |  | tt | met on the schematic |
 
 The same CI run signs off the drawn cells, the routed register and the
 crossings:
@@ -145,21 +165,23 @@ crossings:
 | signoff/yelcap_pass.toml | DRC, LVS, extraction; gate-node capacitance at 10 mA with wiring, at most 3 pF; the Cc plate fault caught by LVS | 1.006 pF | fast_cold | SIGNOFF PASS |
 | signoff/yelcap_segment.toml | DRC, LVS, extraction; range switch and segment gate time constant, segment joined, at 100 uA and 10 mA, at most 1 ns | 0.344 ns | slow_hot, 100 uA | SIGNOFF PASS |
 | signoff/yelcap_div.toml | DRC, LVS, extraction; VFB pole of the divider and tap tree into the EA's 0.16 pF at codes 0, 16 and 31, at least 19 MHz | 89.2 MHz | slow_hot, code 16 | SIGNOFF PASS |
-| signoff/yelcap_ctrl.toml | DRC, LVS, extraction of the flow's layout (1,892 um2, 470 fF of wiring); the register alone, extracted, loading a word, latching it and reading it back on SDO, bits wrong, at most 0 | 0 | all five corners | SIGNOFF PASS |
-| signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
+| signoff/yelcap_ctrl.toml | DRC, LVS, extraction of the flow's layout (1,914.5 um2, 471.9 fF of wiring); the register alone, extracted, loading a word, latching it and reading it back on SDO, bits wrong, at most 0 | 0 | all five corners | SIGNOFF PASS |
+| signoff/yelcap_crossings.toml | output error, VG margin and headroom, phase margin with both probes, nulling, bias start-up, the supervisor's reset release and hysteresis, at eight crossings of process, supply and temperature | see doc/crossings.rst | | SIGNOFF PASS |
 
-The same run caught the three planted faults of yelcap.toml: the start-up
+The same run caught the four planted faults of yelcap.toml: the start-up
 injector cut from VBP (row bias_startup, no start at any corner), the EA
 tail strapped on 4 of its 16 fingers, which takes the model's own
-undershoot to 150.8 mV at slow_cold and 182.2 mV at slow_hot (row
-model_own_undershoot), and the register's shadow loading on every SCK edge,
-for which the logic bench counts 241 failed checks of 1,787 (row
-logic_bench). It took 18 min 44 s on 8 cores, with 6,764 s of CPU time
-in its tools, within the 25 minutes and 9,000 s that CI is to keep (the
-run of commit 36e70c8 took 38 min 51 s and 14,830 s: failure notes 28 and
-29). Its slowest bench was the whole-IP function bench, 238 s at
-fast_cold (from its run folders' file times, with the other benches
-running beside it). The transient benches
+undershoot to 176 mV at slow_hot (row model_own_undershoot), the
+register's shadow loading on every SCK edge, for which the logic bench
+counts 258 failed checks of 1,833 (row logic_bench), and the register's
+POR_N tied to VIN in the top level, after which the power bench finds 12
+control levels and SDO bits off the reset word at every corner (row
+por_brownout). It took 19 min 21 s on 8 cores, with 6,838 s of CPU time
+in its tools, within the 30 minutes and 10,500 s that CI is to keep; the
+sign-off of yelcap.toml took 611 s for its rows and 262 s for its faults.
+Its slowest bench was the whole-IP function bench, 220 s at fast_cold,
+and the power bench took 81 s at most (from its run folders' file times,
+with the other benches running beside it). The transient benches
 and the loop with no load at the crossings (`make crossings`, outside CI)
 and their figures are in doc/crossings.rst; the function bench was run
 there again with the register extracted from its routed layout, and reads

@@ -435,11 +435,13 @@ set cgnd_fit [expr {max(0.0, ($cgnd(100u) + $cgnd(10m)) / 2)}]
 
 # The segment's pass device is the pass cell's, so its channel and gate
 # charge take the pass card. Joined, VG also carries the range switch, the
-# pull-up and the segment's wiring, which the high range's load step feels:
-# that excess over the pass device's own gate capacitance is taken from the
-# total current into VG at the gate voltages of the pass cell's 100 uA and
-# 10 mA, since the switch's lag turns the channel current at VIN and VOUT
-# partly imaginary. The switch's on resistance comes from the pole from VG
+# pull-up and the segment's wiring, which the high range's load step feels.
+# That capacitance to VSS, all that the segment's gate holds beyond the
+# channel's Cgs and Cgd, is taken from the total current into VG at the gate
+# voltages of the pass cell's 100 uA and 10 mA, since the switch's lag turns
+# the channel current at VIN and VOUT partly imaginary. The pass cell's own
+# Cgnd is not taken out: it holds the pass cell's gate bus and nulling
+# resistor, not the segment's. The switch's on resistance comes from the pole from VG
 # to the segment gate with the segment carrying 10 mA, over the gate
 # capacitance of the pass device at 10 mA; the control's delay from RANGE
 # to JOIN crossing half the supply, as one time constant.
@@ -459,7 +461,7 @@ wrdata gate.dat i(vg)
 .endc"
     lassign [lindex [read_ac [file join $dir segment_ac_$load gate.dat]] 0] frequency - gate_im
     set segment_gate [expr {-$gate_im / (2 * $pi * $frequency)}]
-    lappend excess [expr {$segment_gate - $cgs($load) - $cgd($load) - $cgnd($load)}]
+    lappend excess [expr {$segment_gate - $cgs($load) - $cgd($load)}]
 }
 set seg_cgnd [expr {max(0.0, ([lindex $excess 0] + [lindex $excess 1]) / 2)}]
 

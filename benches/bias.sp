@@ -8,17 +8,19 @@ Yelcap bias bench
 .option num_threads=1
 
 * Held case: generator and its load, the EA driving a pass cell, with VIN
-* at its final value from t = 0, EN tied to it, and the output rail held
-* at 1.2 V
+* at its final value from t = 0, EN tied to it through the control pins'
+* 10 kOhm, and the output rail held at 1.2 V
 Vheld   vsrc_held 0 {vdd}
 Rheld   vsrc_held vin_held 0.5
 Vrail   rail_held 0 1.2
 Xref    vref 0 ref_source
-Xbias   vin_held 0 vin_held vbp vbn yelcap_bias
+Ren     vin_held en_held 10k
+Xbias   vin_held 0 en_held vbp vbn yelcap_bias
 Xea     vin_held 0 vbp vbn vref vref rail_held vg yelcap_ea
 Xpass   vin_held vg rail_held 0 yelcap_pass
 
-* Ramped case: VIN from 0 V over 10 us, EN tied to it
+* Ramped case: VIN from 0 V over 10 us, EN tied to it through the
+* wrapper's 10 kOhm
 Vramp   vsrc_ramp 0 pwl(0 0 10u {vdd})
 Rramp   vsrc_ramp vin_ramp 0.5
 Xramp   vin_ramp vout_ramp vref 0 vin_ramp regulator

@@ -285,7 +285,7 @@ with a 10 ns edge.
      - 0.50
      - 0.82
      - 0.94
-   * - Shutdown current, EN low, no load (uA)
+   * - Shutdown current, EN low, 12 kOhm load (uA)
      - 0.64
      - 0.54
      - 0.52

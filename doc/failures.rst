@@ -505,8 +505,8 @@ Fix: the load is split. Until the release, the LVT switch MB, gated by
 POR_N, shorts most of it, so a smaller load (6 units) sets MD's current
 near 0.4 uA at the release and TRIP follows a fast ramp; once released,
 MB opens, all 24 units hold 0.3 uA, and TRIP snaps low, which also sets
-the reset entry. The first inverter is 0.84/0.5 um with its threshold held
-low, so a TRIP still charging on a 2 us ramp reads high at VIN = 0.5 V. In
+the reset entry. The first inverter, an NMOS of 0.84/0.5 um under a PMOS of
+0.42/0.5 um, has its threshold held low, so a TRIP still charging on a 2 us ramp reads high at VIN = 0.5 V. In
 the five-corner run of 2026-12-26 (`signoff sim signoff/yelcap.toml
 por_ramp por`, schematic) the release lies at 1.12 to 1.37 V, the
 hysteresis at 263 to 308 mV, the 1 ms ramp within 20.4 mV of the 50 us

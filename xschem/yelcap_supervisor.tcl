@@ -215,7 +215,7 @@ set x $enable_x
 heading enable $x
 mos pfet_01v8.sym MP4 $x -1480 0.84 0.15 EN EN_N VIN VIN
 mos nfet_01v8.sym MN4 $x -1360 0.42 0.15 EN EN_N VSS VSS
-note [expr {$x + 60}] -1440 "EN's complement, the" "pin's one gate"
+note [expr {$x + 60}] -1440 "EN's complement: one gate" "on the pin in this cell"
 
 mos pfet_01v8.sym MP5 $x -1180 0.84 0.15 EN_N EN_BUF VIN VIN
 mos nfet_01v8.sym MN5 $x -1060 0.42 0.15 EN_N EN_BUF VSS VSS

@@ -237,7 +237,8 @@ from a ramp of VIN from 0 to 1.98 V in 50 us and back, the slow ramp from
 0 to 1.98 V in 1 ms; POR_N at the register's pin from the power bench's
 10 us ramp at the corner's supply, with the register extracted. The enable
 bench runs the core at the corner's supply with EN switched through 10 kOhm
-with a 10 ns edge.
+with a 10 ns edge, loaded by a resistor that draws 100 uA (12 kOhm) or
+10 mA at 1.2 V; the shutdown current is read with the 12 kOhm load.
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +584,7 @@ and 31, the loop at three loads and the supply rejection on the model and
 on the transistors. The fit prints its residuals, which in the run below were
 2.6 to 4.1% of the peak for the boost step and 3.0 to 4.8% rms for the
 pass current from 10 uA to 30 mA. The load-step agreement aims at 10% at every corner in both
-ranges; after three attempts it stands at most 12.97% in the high range at
+ranges; after three attempts it stands at most 12.61% in the high range at
 slow_hot, within the rows' 20% (design failure note 32).
 
 .. include:: agreement.rst
@@ -804,7 +805,7 @@ open items, holds three entries:
 - ``layout-yelcap_bias``: the bias generator is not drawn yet
 - ``layout-yelcap_supervisor``: the supervisor is not drawn yet
 - ``model-agreement-goal``: the model's load-step agreement aims at 10%,
-  and stands at 12.97% in the high range at slow_hot after three attempts,
+  and stands at 12.61% in the high range at slow_hot after three attempts,
   within the rows' 20%
 
 Beyond them, every figure above uses the schematics of the bias generator

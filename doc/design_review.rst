@@ -679,10 +679,10 @@ power bench the register extracted from its routed layout.
      - minor
      - Three attempts toward the plan's 10% (design failure note 32): the
        segment's own gate charge and a mobility reduction in the EKV
-       current brought the worst figures to 7.57% (slow_cold) in the
-       standard range and 12.97% (slow_hot) in the high range; weighting
-       the current fit at the step's two ends made them worse and was
-       reverted. The 10% goal stays unmet in the high range at slow_hot,
+       current brought the worst figures to 7.58% (slow_cold) in the
+       standard range and 12.61% (slow_hot) in the high range, with the
+       segment's gate capacitance corrected; weighting the current fit at
+       the step's two ends made them worse and was reverted. The 10% goal stays unmet in the high range at slow_hot,
        as the project's own item model-agreement-goal in signoff/pending;
        the limit stays 20%.
      - rows model_undershoot and model_high_undershoot at the five corners
@@ -700,8 +700,9 @@ power bench the register extracted from its routed layout.
        VIN / 2 up to 0.9 V and is high from 1.55 V on with at least
        138 mV to spare (slow_cold), and no level or bit is wrong after the
        brownout at any corner. With the register's POR_N tied to VIN
-       (tests/faults/por_tied_high.patch) the bench counts 12 wrong at tt
-       and slow_cold (6 levels and 6 SDO bits).
+       (tests/faults/por_tied_high.patch) the bench counts 12 wrong at
+       every corner in the CI run named in the README (6 levels and 6 SDO
+       bits at slow_cold in a run of the fault by hand).
      - rows por_hold and por_brownout; the planted POR fault
    * - R51
      - The first plan put the power-on rows in the function bench, the

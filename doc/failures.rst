@@ -578,8 +578,16 @@ range tt 0.23, slow_cold 4.73, slow_hot 7.02, fast_cold 4.00, fast_hot
 3.24, fast_hot 10.34%. The remaining gap is in the first tens of ns of
 the slew, not in the current's end points, and it was reverted.
 
-The model stands at attempt 2. The goal of 10% is unmet in the high range
-at slow_hot (12.97%) by the figures above, within the rows' 20%; it
-stands in signoff/pending as the project's own item model-agreement-goal.
+The model stands at attempt 2, with one correction found when the change
+was read again: attempt 1 had taken the pass cell's own capacitance from
+VG to VSS (its gate bus and nulling resistor, 22 fF at slow_hot) out of
+the segment's as well, so the segment's model lacked its own share. With
+only the channel's Cgs and Cgd taken out, the figures became, standard
+range: tt 0.62, slow_cold 7.58, slow_hot 6.35, fast_cold 4.57, fast_hot
+3.61%; high range: tt 6.03, slow_cold 1.49, slow_hot 12.61, fast_cold
+2.36, fast_hot 9.48% (`signoff sim signoff/yelcap.toml model` at the five
+corners on commit 1d2373b). The goal of 10% is unmet in the high range at
+slow_hot (12.61%), within the rows' 20%; it stands in signoff/pending as
+the project's own item model-agreement-goal.
 The datasheet's agreement table gives the figures of the CI run that it
 names.

@@ -75,7 +75,7 @@ CI runs the regulation, loop, nulling and bias benches at the eight crossings
 with the specification's limits, and the supervisor's ramp with the
 project's reset rows (`signoff run signoff/yelcap_crossings.toml`).
 The figures below come from its run by .ci/run on a clean clone of commit
-4ecf9b8 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
+11d6ca3 on 2026-12-26, which ended in SIGNOFF PASS with its rows run in
 46 s (the run of 36e70c8 gave the same figures but for the bias
 start-up, 1.33 us there: failure note 29). The cells are
 the extracted yelcap_ea, yelcap_pass, yelcap_segment and yelcap_div with the

@@ -709,9 +709,9 @@ power bench the register extracted from its routed layout.
        slowest, and took CI past its budget.
      - serious
      - The power-on rows and their fault run in the short power bench
-       (27 us of whole IP at 100 uA), at most 81 s a corner in the CI run
-       of commit 4ecf9b8; the function bench keeps its length and its
-       RST_N pulse. That CI run took 19 min 21 s on 8 cores and 6,838 s of
+       (27 us of whole IP at 100 uA), at most 98 s a corner in the CI run
+       of commit 11d6ca3; the function bench keeps its length and its
+       RST_N pulse. That CI run took 20 min 57 s on 8 cores and 7,506 s of
        CPU time, within the 30 minutes and 10,500 CPU seconds of the
        budget.
      - the CI time in the README

@@ -52,7 +52,7 @@ through the divider, while the register keeps its word.
 ## 1. Results
 
 The table below is spec/table.md of `signoff run signoff/yelcap.toml`, run
-by .ci/run on a clean clone of commit 4ecf9b8 on 2026-12-26, with the
+by .ci/run on a clean clone of commit 11d6ca3 on 2026-12-26, with the
 verdict SIGNOFF PASS: every row is met (its Least and Greatest columns are
 left out here). Every analog row simulates the extracted yelcap_ea,
 yelcap_pass, yelcap_segment and yelcap_div, with their wiring capacitance,
@@ -95,7 +95,7 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Output within 2% after a 10 us input ramp, from the start of the ramp | at most 20 | 9.8295 | us | slow_cold iload=10m | met on the schematic |
 | Quiescent current with no load | at most 120 | 114.47 | uA | tt | met on the schematic |
 | Bias current within 5% of final, from the zero-current state | at most 5 | 1.287 | us | slow_hot | met on the schematic |
-| Model load-step undershoot against the extracted transistors | at most 20 | 7.568 | % | slow_cold | met on the schematic |
+| Model load-step undershoot against the extracted transistors | at most 20 | 7.581 | % | slow_cold | met on the schematic |
 | Register bench around the model, failed checks | at most 0 | 0 |  | tt | met on the schematic |
 | Register outputs unknown during or after reset | at most 0 | 0 |  | tt | met |
 | Register through the kit's OpenROAD flow, routing and antenna violations | at most 0 | 0 |  | tt | met |
@@ -104,10 +104,10 @@ it outside the IP's pin and so still carries it (0.42% at 10 mA).
 | Pass gate above the EA output floor at 10 mA | at least 100 | 118.33 | mV | slow_cold | met on the schematic |
 | Pass gate below the EA output ceiling at 100 uA | at least 100 | 156.04 | mV | fast_hot | met on the schematic |
 | Model load-step undershoot, 0.1 to 10 mA with a 1 us edge | at most 150 | 91.12 | mV | slow_hot | met on the schematic |
-| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 1.187 | dB | fast_cold | met on the schematic |
+| Model supply rejection at 10 kHz and 10 mA, distance from the transistors' | at most 3 | 1.203 | dB | fast_cold | met on the schematic |
 | Model output's move from code 16 to code 0 at 1 mA, distance from the transistors' | at most 20 | 0.6954 | % | slow_cold | met on the schematic |
 | Model output's move from code 16 to code 31 at 1 mA, distance from the transistors' | at most 20 | 0.7265 | % | slow_cold | met on the schematic |
-| Model high-range undershoot, 0.2 to 20 mA with a 1 us edge, distance from the transistors' | at most 20 | 12.97 | % | slow_hot | met on the schematic |
+| Model high-range undershoot, 0.2 to 20 mA with a 1 us edge, distance from the transistors' | at most 20 | 12.61 | % | slow_hot | met on the schematic |
 | Pass gate above the EA output floor at 10 mA, mismatch | at least 100 | 103.46 | mV | slow_cold sample 28 | met on the schematic |
 | Loop phase margin with no load and at 10 uA | at least 45 | 50.657 | deg | fast_hot iload=0 | met on the schematic |
 | Loop phase margin at the VFB break, trim codes 0 and 31, 100 uA | at least 45 | 85.913 | deg | fast_cold code=0 iload=100u | met on the schematic |
@@ -173,15 +173,17 @@ injector cut from VBP (row bias_startup, no start at any corner), the EA
 tail strapped on 4 of its 16 fingers, which takes the model's own
 undershoot to 176 mV at slow_hot (row model_own_undershoot), the
 register's shadow loading on every SCK edge, for which the logic bench
-counts 258 failed checks of 1,833 (row logic_bench), and the register's
+counts 246 failed checks of 1,833 (row logic_bench), and the register's
 POR_N tied to VIN in the top level, after which the power bench finds 12
 control levels and SDO bits off the reset word at every corner (row
-por_brownout). It took 19 min 21 s on 8 cores, with 6,838 s of CPU time
+por_brownout). It took 20 min 57 s on 8 cores, with 7,506 s of CPU time
 in its tools, within the 30 minutes and 10,500 s that CI is to keep; the
-sign-off of yelcap.toml took 611 s for its rows and 262 s for its faults.
-Its slowest bench was the whole-IP function bench, 220 s at fast_cold,
-and the power bench took 81 s at most (from its run folders' file times,
-with the other benches running beside it). The transient benches
+sign-off of yelcap.toml took 709 s for its rows and 264 s for its faults.
+Its slowest bench was the whole-IP function bench, 228 s at fast_cold,
+and the power bench took 98 s at most (from its run folders' file times,
+with the other benches running beside it). The run of commit 4ecf9b8, the
+same but for the model's segment gate capacitance and the bias bench's EN
+resistor, took 19 min 21 s and 6,838 s. The transient benches
 and the loop with no load at the crossings (`make crossings`, outside CI)
 and their figures are in doc/crossings.rst; the function bench was run
 there again with the register extracted from its routed layout, and reads

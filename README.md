@@ -340,8 +340,8 @@ Icarus inside ngspice (d_cosim) around the model fitted at tt. The pole calculat
 
 `make sim` netlists the schematics, draws the layouts, runs the register
 through the stock flow, compiles the model into build/ and runs every
-analog bench at the typical corner, printing the table (4 min 10 s on 8
-cores from a fresh clone of commit 9c2767b with an empty HOME, most of it
+analog bench at the typical corner, printing the table (4 min 14 s on 8
+cores from a fresh clone of commit 5608b4a with an empty HOME, most of it
 the builds and the whole-IP function bench). `make layout` runs the
 Magic scripts (the register's after `make flow`), `make flow` runs the
 register through the stock OpenROAD flow and `make model` compiles the

@@ -460,8 +460,9 @@ at VOUT lies inside the loop, and the output falls by about 1 mV from
 --------------------
 
 The transistors' rejection at 10 mA at each corner is shown first, then the
-model from 1 Hz to 1 GHz at three loads. Rejection falls to about 0 dB
-between 1 and 50 MHz, where the loop has no gain left.
+model from 1 Hz to 1 GHz at three loads. Above the loop's bandwidth
+rejection falls below 0 dB, lowest near 50 MHz, where ripple on VIN reaches
+the output amplified.
 
 .. image:: yelcap_psrr.png
 
@@ -739,8 +740,10 @@ extracted segment with VG held, at tt, slow_hot and fast_cold), and at
 
 The loop holds at least 45 degrees of phase margin down to no load in both
 ranges at the five corners (50.7 degrees in the standard range and
-48.7 in the high range at fast_hot, the worst corner), so no
-minimum load is needed. The standing load in the divider costs about 33 uA
+48.7 in the high range at fast_hot, the worst corner), so the loop needs
+no minimum load to stay stable. The undershoot figures hold for steps from
+100 uA (200 uA in the high range), and a step from no load undershoots
+further. The standing load in the divider costs about 33 uA
 of the quiescent current.
 
 The quiescent current with no load rises with the fast corner and with
@@ -776,8 +779,8 @@ generator and the supervisor).
 The specification's limit of 120 uA is stated at the typical corner, where
 the part draws 114.5 uA, of which the supervisor takes 0.64 uA.
 
-Rejection is at least 42 dB at 10 kHz and falls to near 0 dB from 1 to
-50 MHz. Ripple on VIN in that band reaches the core rail, so the supply
+Rejection is at least 42 dB at 10 kHz and falls below 0 dB near 50 MHz.
+Ripple on VIN in that band reaches the core rail amplified, so the supply
 of a noisy domain needs its own filtering there.
 
 After a 10 us input ramp the output settles within 2% in at most

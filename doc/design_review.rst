@@ -446,8 +446,8 @@ otherwise.
        The divider carries a standing load of 33 uA at tt, so the pass device
        carries about 53 uA with no load; Iq is 113.8 uA at tt (failure
        note 12). The margin with no load is now at least 51.1 deg, and
-       49.0 deg in the high range, both at fast_hot, so the datasheet needs
-       no minimum load.
+       49.0 deg in the high range, both at fast_hot, so the loop needs no
+       minimum load to stay stable.
      - rows phase_margin_light and high_phase_margin_light at the five
        corners; the datasheet's minimum load
    * - R33
@@ -745,3 +745,10 @@ power bench the register extracted from its routed layout.
        inverted one and one with no phase lag, the last two refused; a
        missing, empty or garbled data file is refused too (seven tests).
      - tests/gm1.test in make check
+   * - S2
+     - The datasheet said rejection falls to about 0 dB up to 50 MHz, and
+       that no minimum load is needed.
+     - minor
+     - It says rejection falls below 0 dB near 50 MHz, and that the
+       undershoot figures hold from 100 uA.
+     - the datasheet

@@ -460,9 +460,10 @@ at VOUT lies inside the loop, and the output falls by about 1 mV from
 --------------------
 
 The transistors' rejection at 10 mA at each corner is shown first, then the
-model from 1 Hz to 1 GHz at three loads. Above the loop's bandwidth
-rejection falls below 0 dB, lowest near 50 MHz, where ripple on VIN reaches
-the output amplified.
+model from 1 Hz to 1 GHz at three loads. At 10 mA, above the loop's
+bandwidth, rejection falls below 0 dB, lowest near 50 MHz, where ripple on
+VIN reaches the output amplified. The transistor curves stop at 10 MHz; the
+model's 10 mA curve shows the dip.
 
 .. image:: yelcap_psrr.png
 
@@ -779,9 +780,9 @@ generator and the supervisor).
 The specification's limit of 120 uA is stated at the typical corner, where
 the part draws 114.5 uA, of which the supervisor takes 0.64 uA.
 
-Rejection is at least 42 dB at 10 kHz and falls below 0 dB near 50 MHz.
-Ripple on VIN in that band reaches the core rail amplified, so the supply
-of a noisy domain needs its own filtering there.
+Rejection at 10 mA is at least 42 dB at 10 kHz and falls below 0 dB near
+50 MHz. Ripple on VIN in that band reaches the core rail amplified, so the
+supply of a noisy domain needs its own filtering there.
 
 After a 10 us input ramp the output settles within 2% in at most
 9.9 us from the start of the ramp, at the ends of either range.

@@ -746,9 +746,9 @@ power bench the register extracted from its routed layout.
        missing, empty or garbled data file is refused too (seven tests).
      - tests/gm1.test in make check
    * - S2
-     - The datasheet said rejection falls to about 0 dB up to 50 MHz, and
-       that no minimum load is needed.
+     - The datasheet said rejection falls to about 0 dB to 50 MHz and that
+       the part needs no minimum load.
      - minor
-     - It says rejection falls below 0 dB near 50 MHz, and that the
-       undershoot figures hold from 100 uA.
-     - the datasheet
+     - At 10 mA it falls below 0 dB near 50 MHz; the undershoot figures hold
+       for steps from 100 uA.
+     - no row
